@@ -1,0 +1,63 @@
+# Cadmux build: layouts, extraction and the test run
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIG := signoff/cadmux.toml
+LIBRARY := INV_X1 EINV_X1 TAP FILL1 FILL2
+CELLS ?= $(LIBRARY)
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+
+# pytest exits with 5 when it collects no tests, which must fail as well
+PYTEST = $(PY) -m pytest -q || (status=$$?; \
+  [ $$status -ne 5 ] || echo "pytest collected no tests" >&2; exit $$status)
+
+# Runs step $(2) under the name $(1), prints its time and keeps its exit status
+timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
+  echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all venv gds lef extract rules template-drc test pytest signoff clean
+
+all: gds extract
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+venv: $(VENV)/.done
+
+gds: venv
+	$(PY) -m cadmux.build --out build/gds $(CELLS)
+	$(PY) -m cadmux.lef --out build/lef/cadmux7t.lef $(LIBRARY)
+
+lef: gds
+	cp build/lef/cadmux7t.lef views/lef/cadmux7t.lef
+
+extract: gds
+	signoff extract $(CONFIG) $(CELLS)
+
+rules: venv
+	$(PY) tech/read_rules.py --out tech/sg13g2_rules.toml
+
+template-drc: venv
+	$(PY) -m cadmux.template_drc --out build/template
+
+pytest: venv
+	@$(PYTEST)
+
+signoff: gds
+	signoff run $(CONFIG)
+
+test:
+	@$(call timed,venv,$(MAKE) --no-print-directory venv)
+	@$(call timed,gds,$(MAKE) --no-print-directory gds)
+	@$(call timed,pytest,$(PYTEST))
+	@mkdir -p build; $(call timed,signoff run,signoff run $(CONFIG) | tee build/signoff.out)
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Cadmux 7-track standard cells for IHP SG13G2."""

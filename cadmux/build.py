@@ -1,0 +1,52 @@
+"""Write each cell of the Cadmux7T library to build/gds/CELL.gds, one top cell per file."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from cadmux.cells.leaves import LayoutError
+from cadmux.cells.library import CELLS, ERRORS, LIBRARY_NAME, library
+
+
+def build_cell(name, out_dir, params=None):
+    library()
+    ERRORS.clear()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    variant = layout.create_cell(name, LIBRARY_NAME, params or {})
+    if variant is None:
+        raise LayoutError(f"{name} is not a cell of {LIBRARY_NAME}")
+    if ERRORS or variant.is_empty():
+        raise LayoutError("; ".join(ERRORS) or f"{name} came out empty")
+    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != static.cell_index()]:
+        layout.delete_cell(index)
+    static.name = name
+    path = Path(out_dir) / f"{name}.gds"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gds")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        print(f"error: unknown cell {' '.join(unknown)}; cells are {' '.join(CELLS)}", file=sys.stderr)
+        return 2
+    try:
+        for name in args.cells:
+            print(f"wrote {build_cell(name, args.out)}")
+    except LayoutError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
