@@ -26,10 +26,14 @@ Findings
      - High
      - The rails are 0.26 um wide. Their bound of 0.27 um follows from the 0.21 um Metal1
        pad of a Via1 on track 1 and M1.b, not from a bare 0.16 um wire as first planned.
-     - ``tests/test_template_drc.py`` places the kit's Via1_XX and Via1_YX pads at every
-       crossing of Metal1 tracks 1 to 6 with the Metal2 grid, in abutted N and FS rows,
-       and runs the kit's KLayout DRC deck on it. A copy with 0.28 um rails must fail
-       M1.b. ``tests/test_template.py`` rebuilds the rail bound from the rule table.
+     - ``tests/test_template_drc.py`` places a Via1_XX pad at every crossing of Metal1
+       tracks 1 to 6 with the Metal2 grid and a Via1_YX pad at every crossing of tracks 2
+       to 5, in abutted N and FS rows, and runs the kit's KLayout DRC deck on it. A copy
+       with 0.28 um rails and a copy with Via1_YX pads on track 1 must both fail M1.b.
+       ``tests/test_template.py`` rebuilds the rail bound from the rule table. The first
+       run of the test cell showed that a Via1_YX pad (0.29 um across the track) on track
+       1 or 6 leaves only 0.145 um to a 0.26 um rail, so Via1_YX lands on tracks 2 to 5
+       only, and pins on tracks 1 and 6 use Via1_XX.
      - Fixed
    * - R2
      - A P device 0.95 um wide reaches y = 2.85 um and leaves 0.18 um to the P diffusion
@@ -39,9 +43,11 @@ Findings
      - Cnt.e (0.14 um) beside the gate contacts on tracks 3 and 4 ends the N diffusion at
        1.04 um and starts the P diffusion at 1.90 um. The layout showed a tighter limit
        than the plan's 0.93 um. A gate's end cap (Gat.c, 0.18 um) plus half of Gat.b
-       (0.09 um) from the shared rail puts the N diffusion's lower edge at 0.27 um and the
-       P diffusion's upper edge at 2.67 um, so both devices are limited to 0.77 um. The
-       values and their derivations are kept in ``tech/template.toml``.
+       (0.09 um) from the shared rail puts the N diffusion's lower edge at 0.27 um, so N
+       devices are limited to 0.77 um. At the top edge pSD.i (0.30 um between a PFET gate
+       and the end of the cell's pSD) binds first and ends the P diffusion at 2.64 um, so
+       P devices are limited to 0.74 um. The values and their derivations are kept in
+       ``tech/template.toml``.
      - ``tests/test_template.py`` rebuilds every clearance of the template from the rule
        table and fails a case just past each limit.
      - Fixed

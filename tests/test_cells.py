@@ -114,7 +114,11 @@ def test_pins_land_on_the_track_grid(built, name):
         assert abs(column - round(column)) < 1e-6, (label, x)
         upright = um_box(layout, x - PAD_SHORT / 2, y - PAD_LONG / 2, x + PAD_SHORT / 2, y + PAD_LONG / 2)
         flat = um_box(layout, x - PAD_LONG / 2, y - PAD_SHORT / 2, x + PAD_LONG / 2, y + PAD_SHORT / 2)
-        assert covers(layout, "Metal1", upright) or covers(layout, "Metal1", flat), label
+        if covers(layout, "Metal1", upright):
+            assert round(track) in TEMPLATE["via_pad"]["yx_tracks"], (label, "Via1_YX", track)
+        else:
+            assert covers(layout, "Metal1", flat), label
+            assert round(track) in TEMPLATE["via_pad"]["xx_tracks"], (label, "Via1_XX", track)
         assert covers(layout, "Metal1.pin", um_box(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01)), label
 
 

@@ -107,7 +107,7 @@ def dims():
         metal2_offset=template["metal2"]["offset"],
         rail=template["rails"]["width"],
         nwell_bottom=template["nwell"]["bottom"],
-        nwell_margin=rule("NW.c"),
+        nwell_margin=template["nwell"]["overhang"],
         nwell_tie_enclosure=rule("NW.e"),
         psd_space=rule("pSD.b"),
         psd_tie_enclosure=rule("pSD.c1"),
