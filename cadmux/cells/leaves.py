@@ -108,6 +108,45 @@ def pin(canvas, name, boxes, label_at):
     canvas.text(name, *label_at)
 
 
+def inverter_column(canvas, d, x_gate, n, p, source_left=True):
+    """One gate over an N and a P device, sources strapped to the rails.
+
+    Returns the drain x and the Metal1 ranges of the N and P drain contacts.
+    """
+    step = d.gate_to_cont if source_left else -d.gate_to_cont
+    x_source = snap(x_gate - step)
+    x_drain = snap(x_gate + step)
+    left, right = sorted((x_source, x_drain))
+    for band in (n, p):
+        activ(canvas, left - d.cont_end, right + d.cont_end, band)
+    gate_line(canvas, d, x_gate, gate_span(d, n)[0], gate_span(d, p)[1])
+    rail_strap(canvas, d, x_source, diffusion_contact(canvas, d, x_source, n), to_top=False)
+    rail_strap(canvas, d, x_source, diffusion_contact(canvas, d, x_source, p), to_top=True)
+    return x_drain, diffusion_contact(canvas, d, x_drain, n), diffusion_contact(canvas, d, x_drain, p)
+
+
+def stacked_inverter(canvas, d, x_supply, n, p, split_outer=False):
+    """Two P and two N in series, supply contacts on the left, output on the right.
+
+    The inner gate (next to the output) is one line over both devices. The outer gate is one
+    line too, unless split_outer leaves it to the caller, for stages whose N and P enables differ.
+    Returns the x of the outer gate, inner gate and output, and the output contacts' Metal1 ranges.
+    """
+    x_outer = snap(x_supply + d.gate_to_cont)
+    x_inner = snap(x_outer + d.gate + d.gate_space)
+    x_out = snap(x_inner + d.gate_to_cont)
+    for band in (n, p):
+        activ(canvas, x_supply - d.cont_end, x_out + d.cont_end, band)
+    gate_line(canvas, d, x_inner, gate_span(d, n)[0], gate_span(d, p)[1])
+    if not split_outer:
+        gate_line(canvas, d, x_outer, gate_span(d, n)[0], gate_span(d, p)[1])
+    rail_strap(canvas, d, x_supply, diffusion_contact(canvas, d, x_supply, n), to_top=False)
+    rail_strap(canvas, d, x_supply, diffusion_contact(canvas, d, x_supply, p), to_top=True)
+    out_n = diffusion_contact(canvas, d, x_out, n)
+    out_p = diffusion_contact(canvas, d, x_out, p)
+    return x_outer, x_inner, x_out, out_n, out_p
+
+
 def metal1_area_box(d, x1, y1, x2, y2, grow_down=True):
     """Stretch a Metal1 box vertically until it meets M1.d."""
     need = math.ceil(d.metal1_area / (x2 - x1) / GRID - 1e-6) * GRID

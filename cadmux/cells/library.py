@@ -8,8 +8,8 @@ import klayout.db as db
 
 from cadmux.cells.draw import Canvas, dims, snap
 from cadmux.cells.leaves import (
-    LayoutError, activ, check_width, diffusion_contact, diffusion_n, diffusion_p, frame,
-    gate_line, gate_span, metal1_area_box, pin, poly_contact, rail_strap, via_landing, well_tie,
+    LayoutError, check_width, diffusion_n, diffusion_p, frame, gate_line, gate_span,
+    inverter_column, metal1_area_box, pin, poly_contact, stacked_inverter, via_landing, well_tie,
 )
 
 LIBRARY_NAME = "Cadmux7T"
@@ -30,22 +30,12 @@ def draw_inv(canvas, d, wn, wp, sites=3):
     p = diffusion_p(d, wp)
 
     # Device column, drain against the right edge
-    x_drain = snap(width - d.edge_x - d.cont_end)
-    x_gate = snap(x_drain - d.gate_to_cont)
-    x_source = snap(x_gate - d.gate_to_cont)
-    if x_source - d.cont_end < d.edge_x - 1e-9:
+    x_gate = snap(width - d.edge_x - d.cont_end - d.gate_to_cont)
+    if x_gate - d.gate_to_cont - d.cont_end < d.edge_x - 1e-9:
         raise LayoutError("INV column does not fit the cell")
-    activ(canvas, x_source - d.cont_end, x_drain + d.cont_end, n)
-    activ(canvas, x_source - d.cont_end, x_drain + d.cont_end, p)
-    gate_line(canvas, d, x_gate, gate_span(d, n)[0], gate_span(d, p)[1])
-
-    # Sources
-    rail_strap(canvas, d, x_source, diffusion_contact(canvas, d, x_source, n), to_top=False)
-    rail_strap(canvas, d, x_source, diffusion_contact(canvas, d, x_source, p), to_top=True)
+    x_drain, drain_n, drain_p = inverter_column(canvas, d, x_gate, n, p)
 
     # Output Y on the last Metal2 track
-    drain_n = diffusion_contact(canvas, d, x_drain, n)
-    drain_p = diffusion_contact(canvas, d, x_drain, p)
     x_y = d.metal2_x(sites - 1)
     y_strap = (snap(x_drain - d.metal1_width / 2), drain_n[0],
                snap(max(x_drain + d.metal1_width / 2, x_y + d.via_short / 2)), drain_p[1])
@@ -63,7 +53,6 @@ def draw_inv(canvas, d, wn, wp, sites=3):
              snap(x_a + d.via_short / 2), snap(y4 + d.via_long / 2))
     canvas.box("Metal1", *a_box)
     pin(canvas, "A", [a_box], (x_a, y3))
-    return {"MN": (x_gate, n), "MP": (x_gate, p)}
 
 
 def _einv_origin(d, sites):
@@ -120,33 +109,24 @@ def draw_einv(canvas, d, wn, wp, sites=5):
     pad = d.poly_pad
     m1 = d.metal1_width
     x1, track = _einv_origin(d, sites)
-    x_en = snap(x1 - g)
-    x_supply = snap(x1 + g)
-    x3 = snap(x1 + 2 * g)
-    x2 = snap(x3 + d.gate + d.gate_space)
-    x_out = snap(x2 + g)
     t_en_n, t_a, t_y = d.metal2_x(track), d.metal2_x(track + 1), d.metal2_x(track + 2)
 
-    # Diffusion and gates
-    for band in (n, p):
-        activ(canvas, x_en - d.cont_end, x_out + d.cont_end, band)
+    # Enable inverter, its supply contact shared with the stack
+    x_en, en_n, en_p = inverter_column(canvas, d, x1, n, p, source_left=False)
+    x_supply = snap(x1 + g)
+    x3, x2, x_out, out_n, out_p = stacked_inverter(canvas, d, x_supply, n, p, split_outer=True)
+
+    # Split enable gate, its P half bridged to the inverter gate above the P diffusion
     n_low = gate_span(d, n)[0]
-    p_high = gate_span(d, p)[1]
     bridge_low = snap(p[1] + d.gate_to_activ)
     bridge_high = snap(bridge_low + d.gate)
-    top = max(p_high, bridge_high)
-    gate_line(canvas, d, x1, n_low, top)
-    gate_line(canvas, d, x2, n_low, p_high)
+    top = max(gate_span(d, p)[1], bridge_high)
+    if top > gate_span(d, p)[1]:
+        gate_line(canvas, d, x1, gate_span(d, p)[1], top)
     gate_line(canvas, d, x3, gate_span(d, p)[0], top)
     canvas.box("GatPoly", x1 - d.gate / 2, bridge_low, x3 + d.gate / 2, bridge_high)
 
-    # Supply contacts
-    rail_strap(canvas, d, x_supply, diffusion_contact(canvas, d, x_supply, n), to_top=False)
-    rail_strap(canvas, d, x_supply, diffusion_contact(canvas, d, x_supply, p), to_top=True)
-
     # EN: inverter drains, strapped, and wired to the split gate's N half
-    en_n = diffusion_contact(canvas, d, x_en, n)
-    en_p = diffusion_contact(canvas, d, x_en, p)
     canvas.box("Metal1", x_en - m1 / 2, en_n[0], x_en + m1 / 2, en_p[1])
     offset = snap(m1 + d.metal1_space - g)
     y_en = snap(n[1] + d.cont_poly_to_activ + d.cont / 2)
@@ -177,8 +157,6 @@ def draw_einv(canvas, d, wn, wp, sites=5):
     _clear(d, "EN_N to A", en_n_box[2], a_box[0])
 
     # Y: stack drains
-    out_n = diffusion_contact(canvas, d, x_out, n)
-    out_p = diffusion_contact(canvas, d, x_out, p)
     y3 = d.track_y(3)
     y_box = (snap(x_out - m1 / 2), out_n[0], snap(max(x_out + m1 / 2, t_y + d.via_short / 2)), out_p[1])
     canvas.box("Metal1", *y_box)
