@@ -14,11 +14,11 @@ On a fresh machine, two commands do all the set-up:
     make
     make test
 
-`make` builds everything that exists so far, which is the GDS of each cell and its
-extraction. `make test` runs pytest and then the whole sign-off run
+`make` builds everything that exists so far, which is the GDS of each cell, the LEF and
+the extraction. `make test` runs pytest and then the whole sign-off run
 (`signoff run signoff/cadmux.toml`), printing the time of each step. Both create the
 Python environment in `.venv` on first use and install the package into it. The kit is
-read from `$PDK_ROOT/ihp-sg13g2`.
+read from `$PDK_ROOT/ihp-sg13g2`, and the row template is described in `doc/template.rst`.
 
 The following tools must be on PATH: KLayout, Magic, Netgen, ngspice, OpenROAD, OpenSTA
 (`sta`), Yosys, `pdftotext` from poppler, and `signoff`. `signoff` is the project's
@@ -29,7 +29,8 @@ Other targets are used while working on the library:
 
 | Target | Does |
 |---|---|
-| `make gds` | writes the layouts to `build/gds/` (`make gds CELLS=INV_X1` for one cell) |
+| `make gds` | writes the layouts to `build/gds/` (`make gds CELLS=INV_X1` for one cell) and the library's LEF to `build/lef/` |
+| `make lef` | copies the built LEF to `views/lef/cadmux7t.lef`, the committed view that `signoff` checks against a fresh build |
 | `make extract` | extracts the cells' layouts with `signoff extract` |
 | `make rules` | rewrites `tech/sg13g2_rules.toml` from the kit's documents |
 | `make template-drc` | builds the template test cell in abutted rows and checks it with the kit's DRC deck |
