@@ -32,24 +32,22 @@ class _Inputs:
         self.template = template
         self.rules = rules
 
-    def number(self, section, key):
+    def _value(self, section, key):
         table = self.template.get(section)
         if not isinstance(table, dict):
             raise TemplateError(f"template has no [{section}] table")
         if key not in table:
             raise TemplateError(f"template [{section}] has no {key}")
-        value = table[key]
+        return table[key]
+
+    def number(self, section, key):
+        value = self._value(section, key)
         if not _is_number(value):
             raise TemplateError(f"template [{section}] {key} = {value!r} is not a number")
         return float(value)
 
     def tracks(self, section, key):
-        table = self.template.get(section)
-        if not isinstance(table, dict):
-            raise TemplateError(f"template has no [{section}] table")
-        if key not in table:
-            raise TemplateError(f"template [{section}] has no {key}")
-        value = table[key]
+        value = self._value(section, key)
         if not isinstance(value, list) or not value or not all(
                 isinstance(item, int) and not isinstance(item, bool) for item in value):
             raise TemplateError(f"template [{section}] {key} = {value!r} is not a list of track numbers")
@@ -127,12 +125,23 @@ def check_template(template: dict, rules: dict[str, float]) -> list[str]:
     report.equal("rails max_width", rail_max, 2 * (pitch - pad_short / 2 - rule("M1.b")),
                  "2 x (pitch - short/2 - M1.b)")
     report.at_most("rail width", rail_width, rail_max, "rails max_width")
-    for track in signal_tracks:
-        y = track * pitch
-        report.at_least(f"space from a Via1 pad on track {track} to the VSS rail",
-                        (y - pad_short / 2) - rail_width / 2, rule("M1.b"), "M1.b")
-        report.at_least(f"space from a Via1 pad on track {track} to the VDD rail",
-                        (height - rail_width / 2) - (y + pad_short / 2), rule("M1.b"), "M1.b")
+
+    def pads_clear_rails(name, tracks, pad_height):
+        for track in tracks:
+            y = track * pitch
+            report.at_least(f"space from a {name} pad on track {track} to the VSS rail",
+                            (y - pad_height / 2) - rail_width / 2, rule("M1.b"), "M1.b")
+            report.at_least(f"space from a {name} pad on track {track} to the VDD rail",
+                            (height - rail_width / 2) - (y + pad_height / 2), rule("M1.b"), "M1.b")
+
+    # Via1_XX along the track, Via1_YX across it
+    xx_tracks = given.tracks("via_pad", "xx_tracks")
+    yx_tracks = given.tracks("via_pad", "yx_tracks")
+    for track in xx_tracks + yx_tracks:
+        if track not in signal_tracks:
+            report.messages.append(f"via pad track {track} is not a signal track")
+    pads_clear_rails("Via1", xx_tracks, pad_short)
+    pads_clear_rails("Via1_YX", yx_tracks, pad_long)
 
     # Devices
     n_bottom = given.number("devices", "n_bottom")
@@ -169,17 +178,6 @@ def check_template(template: dict, rules: dict[str, float]) -> list[str]:
                         (y - gate_pad) - n_top, rule("Gat.d"), "Gat.d")
         report.at_least(f"space from the GatPoly around the Cont on track {track} to the P diffusion",
                         p_bottom - (y + gate_pad), rule("Gat.d"), "Gat.d")
-
-    # Via1_YX, long side across the track
-    for track in given.tracks("via_pad", "xx_tracks") + given.tracks("via_pad", "yx_tracks"):
-        if track not in signal_tracks:
-            report.messages.append(f"via pad track {track} is not a signal track")
-    for track in given.tracks("via_pad", "yx_tracks"):
-        y = track * pitch
-        report.at_least(f"space from a Via1_YX pad on track {track} to the VSS rail",
-                        (y - pad_long / 2) - rail_width / 2, rule("M1.b"), "M1.b")
-        report.at_least(f"space from a Via1_YX pad on track {track} to the VDD rail",
-                        (height - rail_width / 2) - (y + pad_long / 2), rule("M1.b"), "M1.b")
 
     # NWell
     nwell_bottom = given.number("nwell", "bottom")
