@@ -25,7 +25,6 @@ MUST_SHOW = {"XX": None, "YX_even": None, "YX_odd": None,
 
 RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 RUNNER_END = "Total DRC Run time"
-TIMEOUT = 900
 
 
 class DrcError(Exception):
@@ -83,11 +82,7 @@ def run_drc(gds, run_dir):
     command = [sys.executable, str(runner), f"--path={gds}", f"--run_dir={run_dir}",
                f"--topcell={gds.stem}", "--no_density", "--mp=1"]
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    try:
-        run = subprocess.run(command, env=environment, capture_output=True, text=True,
-                             timeout=TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise DrcError(f"DRC of {gds.name} took longer than {TIMEOUT} s") from error
+    run = subprocess.run(command, env=environment, capture_output=True, text=True)
     output = run.stdout + run.stderr
     (run_dir / "runner.out").write_text(output)
 

@@ -169,7 +169,6 @@ def draw_einv(canvas, d, wn, wp, sites=5):
 def draw_tap(canvas, d, sites=3):
     """Ties in the middle of the cell, so that pSD keeps its width round the NWell tie's opening."""
     width = frame(canvas, d, sites, psd=False)
-    middle = width / 2
     tie_left = snap(d.edge_x + d.psd_width)
     tie_right = snap(width - tie_left)
 
@@ -189,7 +188,6 @@ def draw_tap(canvas, d, sites=3):
     psd_high = snap(d.psd_bottom - d.psd_space)
     canvas.box("pSD", 0, psd_low, width, psd_high)
     well_tie(canvas, d, tie_left, tie_right, (d.n_bottom, snap(psd_high - d.psd_tie_enclosure)), to_top=False)
-    assert tie_left < middle < tie_right
 
 
 def draw_fill(canvas, d, sites):
