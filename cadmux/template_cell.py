@@ -1,6 +1,6 @@
 """Template test cell: Via1 pads on Metal1 pin shapes at the Metal1 and Metal2 track crossings.
 
-The cell has the template's rails, NWell, pSD and boundary, a Via1 cut at every crossing of the
+The cell has the library cells' own frame (rails, NWell, pSD and boundary), a Via1 cut at every crossing of the
 chosen Metal1 tracks with the Metal2 grid, and a Metal2 stripe on every Metal2 track standing for
 the router's wire. Each cut sits on a piece of pin Metal1, as it would in a real cell: with the
 Via1_XX pad the pads of a track are joined into one bar along it, and a Via1_YX pad is stretched
@@ -8,15 +8,16 @@ vertically just far enough to meet M1.d. Rows are stacked N, FS, N so that they 
 and NWell as a placed block does.
 """
 
+import dataclasses
+
 import klayout.db as db
 
 from cadmux import tech
+from cadmux.cells.draw import GRID, Canvas, dims
+from cadmux.cells.leaves import frame
 
 # Metal2 routing WIDTH of the kit's tech LEF
 METAL2_WIDTH = 0.20
-
-# Manufacturing grid
-GRID = 0.005
 
 # Test variants: pad shape, Metal1 tracks and rail width (None takes the template's)
 VARIANTS = {
@@ -100,23 +101,18 @@ def pin_shapes(pad, tracks, sites):
 def build_template_cell(layout, name, sites=8, pad="XX", tracks=(1, 2, 3, 4, 5, 6),
                         rail_width=None):
     template = tech.template()
-    width = sites * template["site"]["width"]
     height = template["site"]["height"]
-    rail = template["rails"]["width"] if rail_width is None else rail_width
     pins = pin_shapes(pad, tracks, sites)
     cell = layout.create_cell(name)
 
     def shapes(layer_name):
         return cell.shapes(layer(layout, layer_name))
 
-    # Rails
-    shapes("Metal1").insert(box(0, -rail / 2, width, rail / 2))
-    shapes("Metal1").insert(box(0, height - rail / 2, width, height + rail / 2))
-
-    # Wells and boundary
-    shapes("NWell").insert(box(0, template["nwell"]["bottom"], width, height))
-    shapes("pSD").insert(box(0, template["psd"]["bottom"], width, template["psd"]["top"]))
-    shapes("prBoundary").insert(box(0, 0, width, height))
+    # Rails, wells and boundary
+    frame_dims = dims() if rail_width is None else dataclasses.replace(dims(), rail=rail_width)
+    canvas = Canvas(layout, cell)
+    frame(canvas, frame_dims, sites)
+    canvas.finish()
 
     # Pins and Via1 cuts
     for pin in pins:

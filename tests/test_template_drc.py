@@ -261,4 +261,5 @@ def test_rows(tmp_path):
     height = nm(tech.template()["site"]["height"])
     placements = sorted((inst.trans.disp.y, inst.trans.is_mirror()) for inst in top.each_inst())
     assert placements == [(0, False)] * 3 + [(2 * height, False)] * 3 + [(2 * height, True)] * 3
-    assert top.bbox().height() == 3 * height + nm(tech.template()["rails"]["width"])
+    metal1 = db.Region(top.begin_shapes_rec(layer(layout, "Metal1")))
+    assert metal1.bbox().height() == 3 * height + nm(tech.template()["rails"]["width"])
