@@ -118,12 +118,13 @@ def draw_einv(canvas, d, wn, wp, sites=5):
 
     # Split enable gate, its P half bridged to the inverter gate above the P diffusion
     n_low = gate_span(d, n)[0]
+    p_low, p_high = gate_span(d, p)
     bridge_low = snap(p[1] + d.gate_to_activ)
     bridge_high = snap(bridge_low + d.gate)
-    top = max(gate_span(d, p)[1], bridge_high)
-    if top > gate_span(d, p)[1]:
-        gate_line(canvas, d, x1, gate_span(d, p)[1], top)
-    gate_line(canvas, d, x3, gate_span(d, p)[0], top)
+    top = max(p_high, bridge_high)
+    if top > p_high:
+        gate_line(canvas, d, x1, p_high, top)
+    gate_line(canvas, d, x3, p_low, top)
     canvas.box("GatPoly", x1 - d.gate / 2, bridge_low, x3 + d.gate / 2, bridge_high)
 
     # EN: inverter drains, strapped, and wired to the split gate's N half
