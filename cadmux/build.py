@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from cadmux import tech
 from cadmux.cells.leaves import LayoutError
 from cadmux.cells.library import CELLS, ERRORS, LIBRARY_NAME, library
 
@@ -14,7 +15,7 @@ def build_cell(name, out_dir, params=None):
     library()
     ERRORS.clear()
     layout = db.Layout()
-    layout.dbu = 0.001
+    layout.dbu = tech.DBU
     variant = layout.create_cell(name, LIBRARY_NAME, params or {})
     if variant is None:
         raise LayoutError(f"{name} is not a cell of {LIBRARY_NAME}")

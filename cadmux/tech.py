@@ -14,6 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 RULES_FILE = ROOT / "tech" / "sg13g2_rules.toml"
 TEMPLATE_FILE = ROOT / "tech" / "template.toml"
 
+# Database unit and drawing grid in um (SG13G2 Layout Rules, section 3.1)
+DBU = 0.001
+GRID = 0.005
+
+# Slack when comparing lengths in um that went through floating-point arithmetic
+EPSILON = 1e-9
+
 # Kit layers (layer, datatype), as the kit's KLayout map names them
 LAYERS = {
     "Activ": (1, 0),

@@ -10,8 +10,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cadmux import tech
-
-GRID = 0.005
+from cadmux.tech import EPSILON, GRID
 
 
 def snap(value):

@@ -6,7 +6,7 @@ cells in cadmux.cells.library place the leaves and choose where each pin lands.
 
 import math
 
-from cadmux.cells.draw import GRID, snap
+from cadmux.cells.draw import EPSILON, GRID, snap
 
 
 class LayoutError(Exception):
@@ -42,9 +42,9 @@ def diffusion_p(d, width):
 
 
 def check_width(d, name, width, limit_low, limit_high):
-    if width < d.min_width - 1e-9:
+    if width < d.min_width - EPSILON:
         raise LayoutError(f"{name} = {width} um is under the minimum device width {d.min_width} um")
-    if snap(limit_low + width) > limit_high + 1e-9:
+    if snap(limit_low + width) > limit_high + EPSILON:
         raise LayoutError(f"{name} = {width} um does not fit below {limit_high} um")
 
 
@@ -56,7 +56,7 @@ def diffusion_contact(canvas, d, x, band):
     """One Cont in a diffusion band with its Metal1, returning the Metal1 box's y range."""
     low, high = band
     span = high - low - 2 * d.cont_activ_enclosure
-    if span < d.cont - 1e-9:
+    if span < d.cont - EPSILON:
         raise LayoutError(f"diffusion {low}..{high} is too narrow for a contact")
     y = snap((low + high) / 2)
     canvas.centred("Cont", x, y, d.cont, d.cont)
@@ -150,7 +150,7 @@ def stacked_inverter(canvas, d, x_supply, n, p, split_outer=False):
 def metal1_area_box(d, x1, y1, x2, y2, grow_down=True):
     """Stretch a Metal1 box vertically until it meets M1.d."""
     need = math.ceil(d.metal1_area / (x2 - x1) / GRID - 1e-6) * GRID
-    if y2 - y1 >= need - 1e-9:
+    if y2 - y1 >= need - EPSILON:
         return x1, y1, x2, y2
     if grow_down:
         return x1, snap(y2 - need), x2, y2
@@ -164,7 +164,7 @@ def well_tie(canvas, d, x_left, x_right, band, to_top):
     pitch = d.cont + d.cont_space
     low = band[0] + d.cont_activ_enclosure
     high = band[1] - d.cont_activ_enclosure
-    count = int((high - low + d.cont_space) // pitch + 1e-9)
+    count = int((high - low + d.cont_space) // pitch + EPSILON)
     if count < 1:
         raise LayoutError(f"tie {band} is too narrow for a contact")
     first = snap((low + high) / 2 - (count - 1) * pitch / 2)

@@ -6,7 +6,8 @@ same source serves a batch build and the KLayout editor.
 
 import klayout.db as db
 
-from cadmux.cells.draw import Canvas, dims, snap
+from cadmux import tech
+from cadmux.cells.draw import EPSILON, GRID, Canvas, dims, snap
 from cadmux.cells.leaves import (
     LayoutError, check_width, diffusion_n, diffusion_p, frame, gate_line, gate_span,
     inverter_column, metal1_area_box, pin, poly_contact, stacked_inverter, via_landing, well_tie,
@@ -18,7 +19,7 @@ ERRORS = []
 
 def _clear(d, name, low_edge, high_edge):
     """Raise unless two Metal1 edges keep M1.b."""
-    if high_edge - low_edge < d.metal1_space - 1e-9:
+    if high_edge - low_edge < d.metal1_space - EPSILON:
         raise LayoutError(f"{name}: Metal1 space {high_edge - low_edge:.3f} um is under M1.b")
 
 
@@ -31,7 +32,7 @@ def draw_inv(canvas, d, wn, wp, sites=3):
 
     # Device column, drain against the right edge
     x_gate = snap(width - d.edge_x - d.cont_end - d.gate_to_cont)
-    if x_gate - d.gate_to_cont - d.cont_end < d.edge_x - 1e-9:
+    if x_gate - d.gate_to_cont - d.cont_end < d.edge_x - EPSILON:
         raise LayoutError("INV column does not fit the cell")
     x_drain, drain_n, drain_p = inverter_column(canvas, d, x_gate, n, p)
 
@@ -77,12 +78,12 @@ def _einv_origin(d, sites):
         track = d.metal2_x(k)
         lowest = max(track - high, d.edge_x + extent_left)
         highest = min(track - low, width - d.edge_x - extent_right)
-        if lowest > highest + 1e-9:
+        if lowest > highest + EPSILON:
             continue
         x1 = snap(min(max(centred, lowest), highest))
-        if x1 < lowest - 1e-9:
-            x1 = snap(x1 + 0.005)
-        if x1 > highest + 1e-9:
+        if x1 < lowest - EPSILON:
+            x1 = snap(x1 + GRID)
+        if x1 > highest + EPSILON:
             continue
         margin = min(x1 - extent_left, width - x1 - extent_right)
         if best is None or margin > best[0]:
@@ -148,7 +149,7 @@ def draw_einv(canvas, d, wn, wp, sites=5):
 
     # A: contact between the split gate's halves, landing on track 4
     y_a = snap(y_en + pad / 2 + d.gate_space + pad / 2)
-    if y_a + pad / 2 + d.gate_space > snap(p[0] - d.gate_endcap) + 1e-9:
+    if y_a + pad / 2 + d.gate_space > snap(p[0] - d.gate_endcap) + EPSILON:
         raise LayoutError("no room for the A contact between the split gate's halves")
     x_a_gate = snap(x2 - offset)
     poly_contact(canvas, d, x_a_gate, y_a)
@@ -197,6 +198,7 @@ def draw_fill(canvas, d, sites):
 
 class _Cell(db.PCellDeclarationHelper):
     title = ""
+    lef_class = "CORE"
 
     def display_text_impl(self):
         return self.title
@@ -238,37 +240,37 @@ class Einv(_Cell):
 
 class Tap(_Cell):
     title = "TAP"
+    lef_class = "CORE WELLTAP"
 
     def draw(self, canvas, d):
         draw_tap(canvas, d)
 
 
-class Fill(_Cell):
-    def __init__(self, sites):
-        super().__init__()
-        self.sites = sites
-        self.title = f"FILL{sites}"
+class Fill1(_Cell):
+    title = "FILL1"
+    lef_class = "CORE SPACER"
+    sites = 1
 
     def draw(self, canvas, d):
         draw_fill(canvas, d, self.sites)
 
 
-CELLS = {
-    "INV_X1": Inv,
-    "EINV_X1": Einv,
-    "TAP": Tap,
-    "FILL1": lambda: Fill(1),
-    "FILL2": lambda: Fill(2),
-}
+class Fill2(Fill1):
+    title = "FILL2"
+    sites = 2
+
+
+# The library's cells, in the order of every listing
+CELLS = {cell.title: cell for cell in (Inv, Einv, Tap, Fill1, Fill2)}
 
 
 class Cadmux7T(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "Cadmux 7-track cells for SG13G2"
-        self.layout().dbu = 0.001
-        for name, factory in CELLS.items():
-            self.layout().register_pcell(name, factory())
+        self.layout().dbu = tech.DBU
+        for name, cell in CELLS.items():
+            self.layout().register_pcell(name, cell())
         self.register(LIBRARY_NAME)
 
 
