@@ -207,11 +207,12 @@ def check_template(template: dict, rules: dict[str, float]) -> list[str]:
     report.at_least("pSD enclosure of the P diffusion at the top edge", top_enclosure, rule("pSD.c"), "pSD.c")
     report.at_least("pSD enclosure of the PFET gate at the top edge", top_enclosure, rule("pSD.i"), "pSD.i")
 
-    # Cell side edges. A TAP beside the cell has no pSD in its NWell half and may carry its
-    # substrate tie's pSD up to its edge.
+    # Cell side edges. A cell checked alone ends its pSD at its side edges, where its P diffusion
+    # must still be enclosed, and TAP carries its substrate tie's pSD out to its side edges, next to
+    # a neighbour's N diffusion.
     report.at_least("devices edge_x", edge_x, rule("Act.b") / 2, "Act.b/2")
-    report.at_least("devices edge_x (P diffusion beside TAP)", edge_x, rule("pSD.c"), "pSD.c")
-    report.at_least("devices edge_x (N diffusion beside TAP)", edge_x, rule("pSD.d"), "pSD.d")
+    report.at_least("devices edge_x (P diffusion to the cell's side edge)", edge_x, rule("pSD.c"), "pSD.c")
+    report.at_least("devices edge_x (N diffusion to TAP's substrate pSD)", edge_x, rule("pSD.d"), "pSD.d")
     gate_x = edge_x + rule("Act.c")
     report.at_least("PFET gate to the cell edge (edge_x + Act.c)", gate_x, rule("pSD.i"), "pSD.i")
     report.at_least("NFET gate to the cell edge (edge_x + Act.c)", gate_x, rule("pSD.j"), "pSD.j")
