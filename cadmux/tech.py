@@ -1,6 +1,6 @@
 """Rule table and row template, as the generators and tests read them.
 
-The rule table is written by tech/read_rules.py from the kit's documents and the template holds
+The rule table is written by cadmux.rules from the kit's documents and the template holds
 the library's own choices. Generators take every dimension from these two files.
 """
 
