@@ -1,7 +1,8 @@
 """LEF abstracts of the built cells, with the site.
 
 Pin shapes are the merged Metal1 polygons that carry a pin's label. Every other Metal1 shape goes
-under OBS. The rails are pins with SHAPE ABUTMENT, and pin directions come from the CDL's PININFO.
+under OBS. The rails are pins with SHAPE ABUTMENT. Pin directions come from the CDL's PININFO and
+each macro's class from its PCell.
 """
 
 import argparse
@@ -12,8 +13,8 @@ from pathlib import Path
 import klayout.db as db
 
 from cadmux import tech
+from cadmux.cells.library import CELLS, LIBRARY_NAME
 
-CLASSES = {"TAP": "CORE WELLTAP", "FILL1": "CORE SPACER", "FILL2": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
@@ -56,33 +57,49 @@ def _rect(box, dbu):
     return "RECT {:.3f} {:.3f} {:.3f} {:.3f} ;".format(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu)
 
 
+def _layer(layout, top, gds_path, name):
+    index = layout.find_layer(*tech.LAYERS[name])
+    if index is None or top.begin_shapes_rec(index).at_end():
+        layer, datatype = tech.LAYERS[name]
+        raise LefError(f"{gds_path} has no {name} ({layer}/{datatype})")
+    return index
+
+
 def macro(gds_path, cdl_path, site):
     layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path} can't be read: {error}") from error
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LefError(f"{gds_path} has {len(tops)} top cells, not one")
+    top = tops[0]
     name = top.name
     dbu = layout.dbu
+    if name not in CELLS:
+        raise LefError(f"{gds_path}: {name} is not a cell of {LIBRARY_NAME}")
     ports, directions = pin_directions(cdl_path, name)
 
-    boundary = layout.find_layer(*tech.LAYERS["prBoundary"])
-    if boundary is None or top.shapes(boundary).is_empty():
-        raise LefError(f"{gds_path} has no prBoundary")
-    size = db.Region(top.begin_shapes_rec(boundary)).bbox()
-    metal = db.Region(top.begin_shapes_rec(layout.find_layer(*tech.LAYERS["Metal1"]))).merged()
-    texts = layout.find_layer(*tech.LAYERS["Metal1.text"])
+    size = db.Region(top.begin_shapes_rec(_layer(layout, top, gds_path, "prBoundary"))).bbox()
+    metal = db.Region(top.begin_shapes_rec(_layer(layout, top, gds_path, "Metal1"))).merged()
+    texts = _layer(layout, top, gds_path, "Metal1.text")
 
     pins = {}
     for shape in top.shapes(texts).each():
+        label = shape.text.string
+        if label not in ports:
+            raise LefError(f"{name}: label {label} is not a port of its subcircuit")
         point = db.Point(shape.text.x, shape.text.y)
         hits = [polygon for polygon in metal.each() if polygon.inside(point)]
         if not hits:
-            raise LefError(f"{name}: label {shape.text.string} is on no Metal1")
-        pins.setdefault(shape.text.string, []).extend(hits)
+            raise LefError(f"{name}: label {label} is on no Metal1")
+        pins.setdefault(label, []).extend(hits)
     missing = [port for port in ports if port not in pins]
     if missing:
         raise LefError(f"{name}: no label for port {' '.join(missing)}")
 
-    lines = [f"MACRO {name}", f"  CLASS {CLASSES.get(name, 'CORE')} ;", "  ORIGIN 0 0 ;",
+    lines = [f"MACRO {name}", f"  CLASS {CELLS[name].lef_class} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;", f"  SIZE {size.width() * dbu:.3f} BY {size.height() * dbu:.3f} ;",
              "  SYMMETRY X Y ;", f"  SITE {site} ;"]
     pinned = db.Region()
@@ -108,6 +125,9 @@ def macro(gds_path, cdl_path, site):
 
 
 def library_lef(cells, gds_dir, cdl_dir):
+    unknown = [cell for cell in cells if cell not in CELLS]
+    if unknown:
+        raise LefError(f"unknown cell {' '.join(unknown)}; cells are {' '.join(CELLS)}")
     template = tech.template()
     site = template["site"]
     header = [
@@ -135,7 +155,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--cdl", default="cells")
     parser.add_argument("--out", default="build/lef/cadmux7t.lef")
-    parser.add_argument("cells", nargs="+")
+    parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
     try:
         text = library_lef(args.cells, args.gds, args.cdl)

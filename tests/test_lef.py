@@ -1,21 +1,29 @@
 """LEF writer: pins from labelled Metal1, directions from the CDL, and refusal of bad input."""
 
+import re
+
 import klayout.db as db
 import pytest
 
 from cadmux import tech
 from cadmux.build import build_cell
+from cadmux.cells.library import CELLS
 from cadmux.lef import LefError, library_lef, macro, main, pin_directions
 
 CASES = tech.ROOT / "tests" / "cases" / "lef"
+INV_CDL = tech.ROOT / "cells" / "INV_X1.cdl"
 
 
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds")
-    for name in ("INV_X1", "TAP"):
+    for name in CELLS:
         build_cell(name, out)
     return out
+
+
+def exactly(message):
+    return f"^{re.escape(message)}$"
 
 
 def section(text, start, end):
@@ -104,4 +112,75 @@ def test_missing_layout_fails_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "out.lef"
     assert main(["--gds", str(tmp_path), "--out", str(out), "INV_X1"]) == 1
     assert "error:" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("layer", ["Metal1.text", "Metal1"])
+def test_missing_metal_layer_fails(gds, tmp_path, layer):
+    def drop_layer(layout, cell):
+        layout.delete_layer(layout.find_layer(*tech.LAYERS[layer]))
+    copy = damaged_copy(gds / "INV_X1.gds", tmp_path / "INV_X1.gds", drop_layer)
+    number, datatype = tech.LAYERS[layer]
+    with pytest.raises(LefError, match=exactly(f"{copy} has no {layer} ({number}/{datatype})")):
+        macro(copy, INV_CDL, "CadmuxSite")
+
+
+def test_label_of_no_port_fails(gds, tmp_path):
+    # B sits on A's own Metal1, so only the port check can refuse it
+    def add_label(layout, cell):
+        texts = layout.find_layer(*tech.LAYERS["Metal1.text"])
+        a = next(shape.text for shape in cell.shapes(texts).each() if shape.text.string == "A")
+        cell.shapes(texts).insert(db.Text("B", a.trans))
+    copy = damaged_copy(gds / "INV_X1.gds", tmp_path / "INV_X1.gds", add_label)
+    with pytest.raises(LefError, match=exactly("INV_X1: label B is not a port of its subcircuit")):
+        macro(copy, INV_CDL, "CadmuxSite")
+
+
+def test_cell_outside_the_library_fails(gds, tmp_path):
+    def rename(layout, cell):
+        cell.name = "NAND2_X1"
+    copy = damaged_copy(gds / "INV_X1.gds", tmp_path / "INV_X1.gds", rename)
+    with pytest.raises(LefError, match=exactly(f"{copy}: NAND2_X1 is not a cell of Cadmux7T")):
+        macro(copy, INV_CDL, "CadmuxSite")
+
+
+@pytest.mark.parametrize("extra, count", [(-1, 0), (1, 2)])
+def test_layout_without_one_top_cell_fails(gds, tmp_path, extra, count):
+    def change_tops(layout, cell):
+        if extra < 0:
+            layout.delete_cell(cell.cell_index())
+        else:
+            spare = layout.create_cell("SPARE")
+            spare.shapes(layout.layer(*tech.LAYERS["Metal1"])).insert(db.Box(0, 0, 160, 160))
+    copy = damaged_copy(gds / "INV_X1.gds", tmp_path / "INV_X1.gds", change_tops)
+    with pytest.raises(LefError, match=exactly(f"{copy} has {count} top cells, not one")):
+        macro(copy, INV_CDL, "CadmuxSite")
+
+
+def test_garbled_layout_fails(tmp_path):
+    garbled = tmp_path / "INV_X1.gds"
+    garbled.write_text("MACRO INV_X1\n")
+    with pytest.raises(LefError, match=f"^{re.escape(str(garbled))} can't be read: "):
+        macro(garbled, INV_CDL, "CadmuxSite")
+
+
+def test_class_comes_from_the_pcell(gds, monkeypatch):
+    monkeypatch.setattr(CELLS["INV_X1"], "lef_class", "CORE SPACER")
+    assert "  CLASS CORE SPACER ;" in macro(gds / "INV_X1.gds", INV_CDL, "CadmuxSite").splitlines()
+
+
+def test_default_writes_every_cell(gds, tmp_path):
+    out = tmp_path / "out.lef"
+    assert main(["--gds", str(gds), "--out", str(out)]) == 0
+    text = out.read_text()
+    assert re.findall(r"^MACRO (\S+)$", text, re.MULTILINE) == list(CELLS)
+    for name, cell in CELLS.items():
+        assert f"  CLASS {cell.lef_class} ;" in section(text, f"MACRO {name}", f"END {name}")
+
+
+def test_unknown_cell_fails_and_writes_nothing(gds, tmp_path, capsys):
+    out = tmp_path / "out.lef"
+    assert main(["--gds", str(gds), "--out", str(out), "INV_X1", "NAND2_X1"]) == 1
+    error = capsys.readouterr().err
+    assert error == f"error: unknown cell NAND2_X1; cells are {' '.join(CELLS)}\n"
     assert not out.exists()

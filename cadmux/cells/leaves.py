@@ -164,7 +164,7 @@ def well_tie(canvas, d, x_left, x_right, band, to_top):
     pitch = d.cont + d.cont_space
     low = band[0] + d.cont_activ_enclosure
     high = band[1] - d.cont_activ_enclosure
-    count = int((high - low + d.cont_space) // pitch + EPSILON)
+    count = int((high - low + d.cont_space + EPSILON) // pitch)
     if count < 1:
         raise LayoutError(f"tie {band} is too narrow for a contact")
     first = snap((low + high) / 2 - (count - 1) * pitch / 2)
