@@ -8,17 +8,19 @@ import klayout.db as db
 
 from cadmux import tech
 from cadmux.cells.leaves import LayoutError
-from cadmux.cells.library import CELLS, ERRORS, LIBRARY_NAME, library
+from cadmux.cells.library import CELLS, ERRORS, LIBRARY_NAME, check_parameters, library
 
 
 def build_cell(name, out_dir, params=None):
+    # Refuse bad parameters here, before KLayout prints its own trace of a failing PCell
+    if name not in CELLS:
+        raise LayoutError(f"{name} is not a cell of {LIBRARY_NAME}")
+    check_parameters(name, params or {})
     library()
     ERRORS.clear()
     layout = db.Layout()
     layout.dbu = tech.DBU
     variant = layout.create_cell(name, LIBRARY_NAME, params or {})
-    if variant is None:
-        raise LayoutError(f"{name} is not a cell of {LIBRARY_NAME}")
     if ERRORS or variant.is_empty():
         raise LayoutError("; ".join(ERRORS) or f"{name} came out empty")
     static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))

@@ -1,10 +1,15 @@
 """Built cells against the row template: size, rails, wells and pin access."""
 
+import re
+import tomllib
+
 import klayout.db as db
 import pytest
 
 from cadmux import tech
 from cadmux.build import build_cell, main as build_main
+from cadmux.cells.draw import dims
+from cadmux.cells.leaves import LayoutError
 from cadmux.cells.library import CELLS
 
 TEMPLATE = tech.template()
@@ -102,7 +107,7 @@ def test_pins_land_on_the_track_grid(built, name):
     pitch2 = TEMPLATE["metal2"]["pitch"]
     offset2 = TEMPLATE["metal2"]["offset"]
     signal = [name for name, _, _ in labels(layout) if name not in SUPPLIES]
-    with open(f"cells/{name}.cdl") as handle:
+    with open(tech.ROOT / "cells" / f"{name}.cdl") as handle:
         ports = next(line.split()[2:] for line in handle if line.upper().startswith(".SUBCKT"))
     assert sorted(signal + list(SUPPLIES)) == sorted(ports)
     for label, x, y in labels(layout):
@@ -124,16 +129,67 @@ def test_pins_land_on_the_track_grid(built, name):
 
 def test_default_device_widths(built):
     activ = region(built["INV_X1"], "Activ")
-    heights = sorted(round(polygon.bbox().height() * 0.001, 3) for polygon in activ.each())
+    dbu = built["INV_X1"].dbu
+    heights = sorted(round(polygon.bbox().height() * dbu, 3) for polygon in activ.each())
     assert heights == [0.42, 0.60]
 
 
-@pytest.mark.parametrize("params", [{"wn": 0.14}, {"wp": 0.80}, {"wn": 0.78}])
-def test_bad_widths_fail_and_write_nothing(tmp_path, params):
-    with pytest.raises(Exception) as error:
-        build_cell("INV_X1", tmp_path, params)
-    assert "width" in str(error.value) or "fit" in str(error.value)
+# Parameter ranges
+
+RANGES = [(name, key, low, high) for name, cell in CELLS.items() for key, (low, high) in cell.ranges(dims()).items()]
+
+
+@pytest.mark.parametrize("name, key, low, high", RANGES, ids=[f"{r[0]} {r[1]}" for r in RANGES])
+def test_range_ends_build(tmp_path, name, key, low, high):
+    for value in (low, high):
+        layout = db.Layout()
+        layout.read(str(build_cell(name, tmp_path / f"{value}", {key: value})))
+        assert not layout.top_cell().is_empty()
+
+
+@pytest.mark.parametrize("name", ["INV_X1", "EINV_X1"])
+@pytest.mark.parametrize("end", [0, 1], ids=["all lowest", "all highest"])
+def test_every_parameter_at_one_end_builds(tmp_path, name, end):
+    params = {key: bounds[end] for key, bounds in CELLS[name].ranges(dims()).items()}
+    assert build_cell(name, tmp_path, params).is_file()
+
+
+@pytest.mark.parametrize("name, key, low, high", RANGES, ids=[f"{r[0]} {r[1]}" for r in RANGES])
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_past_range_end_is_refused(tmp_path, name, key, low, high, side):
+    value = round(low - tech.GRID, 3) if side == "below" else round(high + tech.GRID, 3)
+    message = f"{name}: {key} = {value:g} um is outside its range, {low:.2f} to {high:.2f} um"
+    with pytest.raises(LayoutError, match=f"^{re.escape(message)}$"):
+        build_cell(name, tmp_path, {key: value})
     assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("name, params, message", [
+    ("INV_X1", {"wx": 0.42}, "INV_X1 has no parameter wx; it takes wn, wp"),
+    ("TAP", {"wn": 0.42}, "TAP has no parameter wn; it takes no parameters"),
+    ("INV_X1", {"wn": "0.42"}, "INV_X1: wn = '0.42' is not a number"),
+    ("EINV_X1", {"wp": True}, "EINV_X1: wp = True is not a number"),
+])
+def test_bad_parameters_are_refused(tmp_path, name, params, message):
+    with pytest.raises(LayoutError, match=f"^{re.escape(message)}$"):
+        build_cell(name, tmp_path, params)
+    assert not list(tmp_path.iterdir())
+
+
+def test_documented_ranges_are_the_pcells():
+    text = (tech.ROOT / "doc" / "cells.rst").read_text(encoding="utf-8")
+    rows = re.findall(r"^(\w+)\s+(w[np])\s+([\d.]+)\s+([\d.]+) to ([\d.]+)\s*$", text, re.MULTILINE)
+    documented = {(name, key): (float(default), float(low), float(high)) for name, key, default, low, high in rows}
+    actual = {(name, key): (CELLS[name].defaults[key], round(low, 3), round(high, 3))
+              for name, key, low, high in RANGES}
+    assert documented == actual
+
+
+def test_signoff_configuration_lists_the_library():
+    with open(tech.ROOT / "signoff" / "cadmux.toml", "rb") as handle:
+        configuration = tomllib.load(handle)
+    assert configuration["library"]["cells"] == list(CELLS)
+    assert [cell["name"] for cell in configuration["cell"]] == list(CELLS)
 
 
 def test_unknown_cell_is_refused(tmp_path, capsys):

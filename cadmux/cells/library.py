@@ -1,6 +1,6 @@
 """The Cadmux7T KLayout library: one PCell per cell, drawn from the leaf generators.
 
-Default parameters give the released cells. Importing the module registers the library, so the
+Default parameters give the released cells. library() registers the library with KLayout, so the
 same source serves a batch build and the KLayout editor.
 """
 
@@ -59,9 +59,9 @@ def draw_inv(canvas, d, wn, wp, sites=3):
 def _einv_origin(d, sites):
     """Gate x of the enable inverter, chosen so that EN_N, A and Y land on three Metal2 tracks.
 
-    EN_N's via pad must clear the EN strap on its left, and A's pad (one track on) must clear the
-    Y strap, while Y's pad (two tracks on) must clear A's contact; together they bound the track's
-    offset from the gate both ways.
+    EN_N's via pad must clear the EN strap on its left and A's pad (one track on) must clear the Y
+    strap, which bounds the track's offset from the gate from both sides. Y's pad (two tracks on)
+    must not start left of the Y strap, which keeps it M1.b from A's contact.
     """
     g = d.gate_to_cont
     half_pad = d.via_short / 2
@@ -199,6 +199,19 @@ def draw_fill(canvas, d, sites):
 class _Cell(db.PCellDeclarationHelper):
     title = ""
     lef_class = "CORE"
+    defaults = {}
+
+    def __init__(self):
+        super().__init__()
+        d = dims()
+        for name, (low, high) in self.ranges(d).items():
+            description = f"{PARAMETERS[name]} (um), {low:.2f} to {high:.2f}"
+            self.param(name, self.TypeDouble, description, default=self.defaults[name])
+
+    @classmethod
+    def ranges(cls, d):
+        """Accepted range of each parameter in um, lowest and highest."""
+        return {}
 
     def display_text_impl(self):
         return self.title
@@ -206,21 +219,47 @@ class _Cell(db.PCellDeclarationHelper):
     def produce_impl(self):
         # KLayout reports a failing PCell and leaves it empty, so keep the error for the build.
         try:
+            d = dims()
+            check_parameters(self.title, {name: getattr(self, name) for name in self.ranges(d)}, d)
             canvas = Canvas(self.layout, self.cell)
-            self.draw(canvas, dims())
+            self.draw(canvas, d)
             canvas.finish()
         except Exception as error:
             ERRORS.append(f"{self.title}: {error}")
             raise
 
 
+PARAMETERS = {"wn": "N width", "wp": "P width"}
+
+
+def check_parameters(name, params, d=None):
+    """Refuse an unknown parameter, a value that is not a number, or one outside its cell's range."""
+    ranges = CELLS[name].ranges(d or dims())
+    unknown = sorted(set(params) - set(ranges))
+    if unknown:
+        takes = ", ".join(ranges) or "no parameters"
+        raise LayoutError(f"{name} has no parameter {', '.join(unknown)}; it takes {takes}")
+    for key, value in params.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise LayoutError(f"{name}: {key} = {value!r} is not a number")
+        low, high = ranges[key]
+        if not low - EPSILON <= value <= high + EPSILON:
+            raise LayoutError(f"{name}: {key} = {value:g} um is outside its range, {low:.2f} to {high:.2f} um")
+
+
+def _device_ranges(d):
+    # One diffusion contact must fit across the narrowest device
+    least = snap(d.cont + 2 * d.cont_activ_enclosure)
+    return {"wn": (least, snap(d.n_top - d.n_bottom)), "wp": (least, snap(d.p_top - d.p_bottom))}
+
+
 class Inv(_Cell):
     title = "INV_X1"
+    defaults = {"wn": 0.42, "wp": 0.60}
 
-    def __init__(self):
-        super().__init__()
-        self.param("wn", self.TypeDouble, "N width (um)", default=0.42)
-        self.param("wp", self.TypeDouble, "P width (um)", default=0.60)
+    @classmethod
+    def ranges(cls, d):
+        return _device_ranges(d)
 
     def draw(self, canvas, d):
         draw_inv(canvas, d, self.wn, self.wp)
@@ -228,11 +267,16 @@ class Inv(_Cell):
 
 class Einv(_Cell):
     title = "EINV_X1"
+    defaults = {"wn": 0.42, "wp": 0.60}
 
-    def __init__(self):
-        super().__init__()
-        self.param("wn", self.TypeDouble, "N width (um)", default=0.42)
-        self.param("wp", self.TypeDouble, "P width (um)", default=0.60)
+    @classmethod
+    def ranges(cls, d):
+        """The A contact sits between the split gate's halves above the N diffusion, so wn stops there."""
+        ranges = _device_ranges(d)
+        a_contact_room = (d.p_bottom - d.gate_endcap - 2 * d.gate_space - 1.5 * d.poly_pad
+                          - d.cont_poly_to_activ - d.cont / 2)
+        ranges["wn"] = (ranges["wn"][0], snap(min(ranges["wn"][1], a_contact_room - d.n_bottom)))
+        return ranges
 
     def draw(self, canvas, d):
         draw_einv(canvas, d, self.wn, self.wp)
