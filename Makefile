@@ -1,11 +1,13 @@
-# Cadmux build: layouts, extraction and the test run
+# Cadmux build: layouts, abstracts, extraction and the test run
 SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/cadmux.toml
-LIBRARY := INV_X1 EINV_X1 TAP FILL1 FILL2
-CELLS ?= $(LIBRARY)
+
+# Cells to build or extract; empty means the whole library
+CELLS ?=
+
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
@@ -19,43 +21,45 @@ PYTEST = $(PY) -m pytest -q || (status=$$?; \
 timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
   echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract rules template-drc test pytest signoff clean
+.PHONY: all venv gds lef extract rules test pytest signoff clean
 
 all: gds extract
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip
-	$(PY) -m pip install --quiet -e .
+	$(PY) -m pip install --quiet -e ".[test]"
 	touch $@
 
 venv: $(VENV)/.done
 
+# The library's LEF needs every cell, so a build of some cells leaves it alone
 gds: venv
 	$(PY) -m cadmux.build --out build/gds $(CELLS)
-	$(PY) -m cadmux.lef --out build/lef/cadmux7t.lef $(LIBRARY)
+ifeq ($(strip $(CELLS)),)
+	$(PY) -m cadmux.lef --out build/lef/cadmux7t.lef
+endif
 
-lef: gds
+lef:
+	$(MAKE) --no-print-directory gds CELLS=
 	cp build/lef/cadmux7t.lef views/lef/cadmux7t.lef
 
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
 rules: venv
-	$(PY) tech/read_rules.py --out tech/sg13g2_rules.toml
-
-template-drc: venv
-	$(PY) -m cadmux.template_drc --out build/template
+	$(PY) -m cadmux.rules --out tech/sg13g2_rules.toml
 
 pytest: venv
 	@$(PYTEST)
 
-signoff: gds
+signoff:
+	$(MAKE) --no-print-directory gds CELLS=
 	signoff run $(CONFIG)
 
 test:
 	@$(call timed,venv,$(MAKE) --no-print-directory venv)
-	@$(call timed,gds,$(MAKE) --no-print-directory gds)
+	@$(call timed,gds,$(MAKE) --no-print-directory gds CELLS=)
 	@$(call timed,pytest,$(PYTEST))
 	@mkdir -p build; $(call timed,signoff run,signoff run $(CONFIG) | tee build/signoff.out)
 

@@ -25,29 +25,24 @@ Findings
        0.175 um from the rail edge, below M1.b (0.18 um). The kit's DRC deck flags it.
      - High
      - The rails are 0.26 um wide. Their bound of 0.27 um follows from the 0.21 um Metal1
-       pad of a Via1 on track 1 and M1.b, not from a bare 0.16 um wire as first planned.
-     - ``tests/test_template_drc.py`` places a Via1_XX pad at every crossing of Metal1
-       tracks 1 to 6 with the Metal2 grid and a Via1_YX pad at every crossing of tracks 2
-       to 5, in abutted N and FS rows, and runs the kit's KLayout DRC deck on it. A copy
-       with 0.28 um rails and a copy with Via1_YX pads on track 1 must both fail M1.b.
-       ``tests/test_template.py`` rebuilds the rail bound from the rule table. The first
-       run of the test cell showed that a Via1_YX pad (0.29 um across the track) on track
-       1 or 6 leaves only 0.145 um to a 0.26 um rail, so Via1_YX lands on tracks 2 to 5
-       only, and pins on tracks 1 and 6 use Via1_XX.
-     - Fixed
+       pad of a Via1 on track 1 and M1.b, not from a bare 0.16 um wire as first planned. A
+       Via1_YX pad (0.29 um across the track) on track 1 or 6 would leave 0.145 um to the
+       rail, so Via1_YX lands on tracks 2 to 5 only, and pins on tracks 1 and 6 use Via1_XX.
+     - The template check's arithmetic pins the rail bound and every via pad clearance.
+       ``tests/test_template.py`` fails a case just past each (among them a 0.28 um rail
+       and a Via1_YX pad on track 1 or 6). Real Via1 landings are judged by ``signoff``'s
+       DRC of the routed block, whose router lands pins on tracks 1 and 6 too. Until that
+       block lands it stands in ``signoff/pending`` as ``release1:block:row_cells``.
+     - Fixed, block pending
    * - R2
      - A P device 0.95 um wide reaches y = 2.85 um and leaves 0.18 um to the P diffusion
        of the mirrored row, below Act.b (0.21 um). NW.c and NW.d, which the plan first
        used, are not the binding rules.
      - Medium
-     - Cnt.e (0.14 um) beside the gate contacts on tracks 3 and 4 ends the N diffusion at
-       1.04 um and starts the P diffusion at 1.90 um. The layout showed a tighter limit
-       than the plan's 0.93 um. A gate's end cap (Gat.c, 0.18 um) plus half of Gat.b
-       (0.09 um) from the shared rail puts the N diffusion's lower edge at 0.27 um, so N
-       devices are limited to 0.77 um. At the top edge pSD.i (0.30 um between a PFET gate
-       and the end of the cell's pSD) binds first and ends the P diffusion at 2.64 um, so
-       P devices are limited to 0.74 um. The values and their derivations are kept in
-       ``tech/template.toml``.
+     - Cnt.e beside the gate contacts on tracks 3 and 4 bounds both diffusions between
+       the rails. At the VSS rail a gate's end cap binds before Act.b, and at the top edge
+       pSD.i binds, which gives tighter limits than the plan's 0.93 um. The limits and what
+       each rests on are in the device limits table of ``doc/template.rst``.
      - ``tests/test_template.py`` rebuilds every clearance of the template from the rule
        table and fails a case just past each limit.
      - Fixed
@@ -158,6 +153,79 @@ Findings
        be within 17.5 um of a tie in a row that shares its well.
      - The routed block's flow on empty cores about 36 um and 80 um wide, whose GDS must
        pass the kit's deck with the latch-up rules.
+     - Open
+
+Second round
+------------
+
+The plan was read again after the first cells, a routing trial and a comparison with the kit's
+cells had changed it (column placer, drive sizing, via-pad arrays, Metal2 offset, tap setting,
+order of work). These findings cover the changed plan. Their figures come from that reading's
+own short ngspice and ``signoff`` runs, and none of those runs was repeated for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 24 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R12
+     - At tt, INV_X1 with P 0.74 um and N 0.42 um has 4.17 kOhm on the rising edge. One
+       tri-state stack at the template's limits (two P devices of 0.74 um in series) has
+       2.10 times that (2.12 at ss). Two P fingers reach 1.06 times, but need 2.45 um of
+       Activ, and 5 sites leave 2.19 um.
+     - High
+     - EINV_X1 may take 6 sites, with its P stack in two fingers.
+     - The drive bench rows at tt and ss on the extracted netlists, listed in
+       ``signoff/pending`` as ``release1:bench:drive``.
+     - Open
+   * - R13
+     - A device current probe works on the schematic and fails on the extracted netlist,
+       whose devices are renamed. Four extracted INV_X1 are 6.4% slower than their
+       schematic, so a 5% bound against a copy with an ideal handover fails on wiring
+       alone. Bench rows for a cell with no layout fail unless its ``[[cell]]`` has
+       ``layout = ""``.
+     - High
+     - Overlap of the DET-FF output stages is judged from their gate nets' voltages and the
+       crowbar charge per edge drawn from VDD. The ideal-handover comparison is a schematic
+       result of the topology study. DETFF_X1 has ``layout = ""`` until its layout exists.
+     - The topology bench rows, first on the schematic and then on the extracted cell,
+       listed as ``release1:DETFF_X1:topology_bench``.
+     - Open
+   * - R14
+     - Deviceless via-pad arrays as cells of their own configuration pass drc, lvs, pex and
+       lef, and logic ends in ERROR because it has nothing to judge. A bench standing in for
+       logic judged nothing about via landings.
+     - Medium
+     - The arrays and the project's own DRC runner are removed. The template check's
+       arithmetic pins the rail and pad limits, and the routed block's DRC judges real via
+       landings.
+     - The cases just past each limit in ``tests/test_template.py``, and the routed block,
+       listed as ``release1:block:row_cells``.
+     - Fixed, block pending
+   * - R15
+     - The routed block came after DETFF_X1, so a flaw in the Metal2 offset or the tap
+       setting would have been found only after the 40-transistor cell was drawn on them.
+     - Medium
+     - A routed block of the row cells drawn so far, with the two empty cores, comes before
+       the DETFF_X1 layout, and grows into det_shift later.
+     - ``signoff``'s routed check on that block, listed as ``release1:block:row_cells``.
+     - Open
+   * - R16
+     - Install, the block's place and route and pytest each run on one core and in series,
+       so the budget's 96 core-minutes give at least 54.5 wall minutes on 2 cores, over the
+       plan's own cap. The release 3 Monte Carlo rows had no line in the budget.
+     - Medium
+     - The budget is kept in wall minutes per step with its parallelism. Single-core steps
+       run beside the characteriser's pool, pytest runs with two workers, and the whole
+       ``signoff run`` stays under 30 core-minutes.
+     - ``.ci/run`` pinned to two cores, with its step times in the closing note of each
+       issue that adds a CI step. The parallel steps are listed as ``review:R16`` until the
+       characteriser exists.
      - Open
 
 Later reading of the plan

@@ -26,13 +26,16 @@ Metal1 and Metal2 tracks
 
 Metal1 runs horizontally and Metal2 vertically. Because the Metal2 offset is half a site,
 every Metal2 track sits on a site centre, and a cell flipped about Y keeps its crossings on
-the grid.
+the grid. The kit's technology LEF puts its Metal2 tracks at offset 0, so the pins land on the
+router's tracks only when the block flow sets the Metal2 offset itself
+(``make_tracks Metal2 -x_offset 0.24 -x_pitch 0.48``, and the same for Metal4). Every block flow
+of the library must do so.
 
 =======  ==========  =====  =================  ===========================================
 Layer    Direction   Pitch  Positions          Use
 =======  ==========  =====  =================  ===========================================
 Metal1   horizontal  0.42   y = 0.42 k         k = 0 and 7 carry the rails, 1 to 6 signals
-Metal2   vertical    0.48   x = 0.24 + 0.48 k  the router's tracks, one per site
+Metal2   vertical    0.48   x = 0.24 + 0.48 k  pin landings, one per site
 =======  ==========  =====  =================  ===========================================
 
 Rails
@@ -43,8 +46,7 @@ each rail. The width was chosen from pin access rather than from the wire itself
 on track 1 is 0.21 um tall (see the next section), so its lower edge is at 0.42 - 0.105 =
 0.315 um. M1.b (0.18 um) then puts the rail's upper edge at 0.135 um at most, and the rail
 may be at most 0.27 um wide. Track 6 against the VDD rail is the mirror image. We take
-0.26 um. A 0.28 um rail leaves 0.175 um to a via pad on track 1 and fails M1.b, which the
-template test cell in ``tests/test_template_drc.py`` shows with the kit's deck.
+0.26 um. A 0.28 um rail would leave 0.175 um to a via pad on track 1, under M1.b.
 
 ==============  =====  ===========================================================
 Value           um     Rests on (SG13G2 Layout Rules, section 5.16)
@@ -91,7 +93,7 @@ edge, at full width. Only TAP cuts pSD back, because its NWell half holds the n+
 ============  =====  =============================================================
 Edge          um     Rests on (SG13G2 Layout Rules, sections 5.1 and 5.10)
 ============  =====  =============================================================
-NWell bottom  1.47   NW.d (0.31) above N top 1.04 and NW.c (0.31) below P bottom 1.90
+NWell bottom  1.47   NW.d (0.31) above the N top and NW.c (0.31) below the P bottom
 pSD bottom    1.47   the NWell edge. pSD.c (0.18) and pSD.i (0.30) to the P diffusion,
                      pSD.d (0.18) and pSD.j (0.30) to the N diffusion
 pSD top       2.94   the top edge, where the next row's pSD continues it
@@ -102,12 +104,12 @@ band, which leaves 0.43 um to each diffusion. The gates end at the diffusion edg
 pSD enclosure of a PFET gate (pSD.i) and the pSD space to an NFET gate (pSD.j) are the same
 0.43 um and hold as well.
 
-Every diffusion keeps 0.18 um (pSD.c) from the left and right cell edges, because TAP's NWell
-half has no pSD and a P device placed beside it must still be enclosed by its own cell's pSD.
-N devices keep the same margin, which also covers pSD.d against a TAP whose substrate tie
-carries pSD to its edge. Half of Act.b (0.105 um) between abutted cells is then met with room,
-and gates stand at least Act.c (0.23 um) further in, 0.41 um from the edge, clear of pSD.i and
-pSD.j.
+Every diffusion keeps 0.18 um from the left and right cell edges. For P devices this is pSD.c,
+because a cell's own pSD ends at its side edges and a cell checked on its own must still
+enclose its P diffusion there. For N devices it is pSD.d, because TAP carries the pSD of its
+substrate tie out to both side edges, right beside a neighbour's N diffusion. Half of Act.b
+(0.105 um) between abutted cells is then met with room, and gates stand at least Act.c
+(0.23 um) further in, 0.41 um from the edge, clear of pSD.i and pSD.j.
 
 Device limits
 -------------
@@ -133,16 +135,13 @@ Edge margin    0.18   pSD.c, from the left and right cell edges
 The GatPoly landing around a gate contact (Cnt.d, 0.07 um) ends 0.07 um from either
 diffusion, which is exactly Gat.d, so Gat.d gives the same N top and P bottom as Cnt.e.
 
-The device widths changed from the plan. The plan gave about 0.93 um for the N and P devices,
-from Cnt.e at the gate contacts and half of Act.b (0.105 um) at the rails. At the rails the
-gate's end cap binds first. A gate reaches Gat.c (0.18 um) beyond its diffusion, and the
-mirrored row's gate does the same from the other side, so each must stop half of Gat.b
-(0.09 um) short of the shared rail's centre line. N diffusion therefore starts at 0.27 um,
-and N devices are limited to 0.77 um. The end cap alone would let P diffusion reach 2.67 um,
-but a cell's own pSD ends at its top edge, and a cell checked on its own must still enclose
-its PFET gates there by pSD.i (0.30 um). P diffusion therefore ends at 2.64 um, and P
-devices are limited to 0.74 um. In a placed row the next row's pSD continues across the
-VDD rail, so the block itself would allow the larger value.
+At the rails, half of Act.b would allow wider devices, but the gate's end cap binds first. A
+gate reaches Gat.c beyond its diffusion, and the mirrored row's gate does the same from the
+other side, so each must stop half of Gat.b short of the shared rail's centre line. At the
+top edge the end cap alone would allow more as well, but a cell's own pSD ends there, and a
+cell checked on its own must still enclose its PFET gates by pSD.i. In a placed row the next
+row's pSD continues across the VDD rail, so the block itself would allow a wider P device.
+Each cell's own range of device widths is given in ``doc/cells.rst``.
 
 Taps
 ----
@@ -156,8 +155,10 @@ each side edge (edge_x plus pSD.a). The NWell tie sits in an opening of the pSD 
 down to the NWell edge, and the pSD that is left round it keeps pSD.a (0.31 um) on both sides
 and above. The substrate tie has its own pSD from 0.155 um to 1.16 um, which keeps pSD.b
 (0.31 um) from the upper pSD and from a mirrored TAP's pSD across the shared VSS rail, and
-pSD.j (0.30 um) from the NFET gates of the mirrored row. Two sites are not enough, because the
-pSD beside a 0.30 um tie opening would be narrower than pSD.a.
+pSD.j (0.30 um) from the NFET gates of the mirrored row. Two sites are not enough. The
+narrowest NWell tie (0.30 um, one Cont with Cnt.c on both sides) needs a pSD opening of 0.36 um
+(pSD.d1, 0.03 um, on each side), and in 0.96 um that leaves 0.30 um of pSD beside the opening,
+under pSD.a (0.31 um).
 
 =================  =====  ==================================
 Value              um     Rests on
@@ -171,8 +172,12 @@ Checks
 
 ``python3 -m cadmux.template_check`` rebuilds every value above from the rule table and
 prints one line per violation, naming the rule. It exits 0 when the template holds, 1 on any
-violation and 2 when the template or the rule table is missing, lacks a value or holds a
-value that is not a number. Values are compared within 0.5 nm, so a value exactly at its limit
-passes. ``tests/test_template.py`` runs it on the committed files and fails a case just past
-each limit. ``tests/test_template_drc.py`` checks the template test cell, with Via1 pads at
-the track crossings in abutted N and FS rows, against the kit's deck.
+violation and 2 when the template or the rule table is missing, can't be read, lacks a value
+or holds a value that is not a number. Values are compared within 0.5 nm, so a value exactly
+at its limit passes. ``tests/test_template.py`` runs it on the committed files and has a case
+just past each limit, which must fail with that limit's own message.
+
+This arithmetic is what pins the rail width and the via pad clearances. The project runs no
+DRC deck of its own. Real Via1 landings are judged by ``signoff``'s DRC of the routed block,
+whose router lands pins on every signal track. That block is not built yet and stands in
+``signoff/pending``.
