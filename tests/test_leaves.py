@@ -12,6 +12,7 @@ from cadmux.cells.library import _einv_origin
 
 D = dims()
 GRID = tech.GRID
+EPSILON = tech.EPSILON
 
 
 def on_grid(value):
@@ -57,14 +58,14 @@ def test_einv_tracks_clear_their_neighbours(sites):
     x_a_contact = x_inner - (D.metal1_width + D.metal1_space - g)
 
     # EN_N pad to the EN strap, A pad to the Y strap, Y pad to A's contact
-    assert (track_en_n - half_pad) - (x_en + half_metal) >= D.metal1_space - 1e-9
-    assert (x_y - half_metal) - (track_a + half_pad) >= D.metal1_space - 1e-9
-    assert (track_y - half_pad) - (x_a_contact + half_metal) >= D.metal1_space - 1e-9
+    assert (track_en_n - half_pad) - (x_en + half_metal) >= D.metal1_space - EPSILON
+    assert (x_y - half_metal) - (track_a + half_pad) >= D.metal1_space - EPSILON
+    assert (track_y - half_pad) - (x_a_contact + half_metal) >= D.metal1_space - EPSILON
 
     # Both diffusions' ends keep edge_x from the cell edges
     cont_end = D.cont / 2 + D.cont_activ_enclosure
-    assert x_en - cont_end >= D.edge_x - 1e-9
-    assert x_y + cont_end <= sites * D.site - D.edge_x + 1e-9
+    assert x_en - cont_end >= D.edge_x - EPSILON
+    assert x_y + cont_end <= sites * D.site - D.edge_x + EPSILON
 
 
 # Metal1 area
