@@ -1,4 +1,4 @@
-"""The Cadmux7T KLayout library: one PCell per cell, drawn from the leaf generators.
+"""The Cadmux7T KLayout library: one PCell per cell, drawn by the column placer.
 
 Default parameters give the released cells. library() registers the library with KLayout, so the
 same source serves a batch build and the KLayout editor.
@@ -7,198 +7,145 @@ same source serves a batch build and the KLayout editor.
 import klayout.db as db
 
 from cadmux import tech
-from cadmux.cells.draw import EPSILON, GRID, Canvas, dims, snap
-from cadmux.cells.leaves import (
-    LayoutError, check_width, diffusion_n, diffusion_p, frame, gate_line, gate_span,
-    inverter_column, metal1_area_box, pin, poly_contact, stacked_inverter, via_landing, well_tie,
-)
+from cadmux.cells.draw import Canvas, LayoutError, dims, nm, snap, um
+from cadmux.cells.leaves import well_tie
+from cadmux.cells.placer import Contact, Gate, Row, span_box
 
 LIBRARY_NAME = "Cadmux7T"
 ERRORS = []
 
 
-def _clear(d, name, low_edge, high_edge):
-    """Raise unless two Metal1 edges keep M1.b."""
-    if high_edge - low_edge < d.metal1_space - EPSILON:
-        raise LayoutError(f"{name}: Metal1 space {high_edge - low_edge:.3f} um is under M1.b")
+def draw_inv(row, d):
+    """One inverter column against the right margin, A on the second Metal2 track and Y on the third.
 
-
-def draw_inv(canvas, d, wn, wp, sites=3):
-    check_width(d, "wn", wn, d.n_bottom, d.n_top)
-    check_width(d, "wp", wp, d.p_bottom, d.p_top)
-    width = frame(canvas, d, sites)
-    n = diffusion_n(d, wn)
-    p = diffusion_p(d, wp)
-
-    # Device column, drain against the right edge
-    x_gate = snap(width - d.edge_x - d.cont_end - d.gate_to_cont)
-    if x_gate - d.gate_to_cont - d.cont_end < d.edge_x - EPSILON:
-        raise LayoutError("INV column does not fit the cell")
-    x_drain, drain_n, drain_p = inverter_column(canvas, d, x_gate, n, p)
-
-    # Output Y on the last Metal2 track
-    x_y = d.metal2_x(sites - 1)
-    y_strap = (snap(x_drain - d.metal1_width / 2), drain_n[0],
-               snap(max(x_drain + d.metal1_width / 2, x_y + d.via_short / 2)), drain_p[1])
-    canvas.box("Metal1", *y_strap)
-    via_landing(canvas, d, x_y, d.track_y(3))
-    pin(canvas, "Y", [y_strap], (x_y, d.track_y(3)))
-
-    # Input A on the track before it, gate contact on track 3
-    x_a = d.metal2_x(sites - 2)
-    y3, y4 = d.track_y(3), d.track_y(4)
-    _clear(d, "A to Y", x_a + d.via_short / 2, y_strap[0])
-    poly_contact(canvas, d, x_a, y3)
-    canvas.box("GatPoly", x_a, y3 - d.poly_pad / 2, x_gate + d.gate / 2, y3 + d.poly_pad / 2)
-    a_box = (snap(x_a - d.via_short / 2), snap(y3 - d.via_long / 2),
-             snap(x_a + d.via_short / 2), snap(y4 + d.via_long / 2))
-    canvas.box("Metal1", *a_box)
-    pin(canvas, "A", [a_box], (x_a, y3))
-
-
-def _einv_origin(d, sites):
-    """Gate x of the enable inverter, chosen so that EN_N, A and Y land on three Metal2 tracks.
-
-    EN_N's via pad must clear the EN strap on its left and A's pad (one track on) must clear the Y
-    strap, which bounds the track's offset from the gate from both sides. Y's pad (two tracks on)
-    must not start left of the Y strap, which keeps it M1.b from A's contact.
+    The source contacts sit at the outer ends of their diffusions, which leaves A's pin room on
+    tracks 2 and 3 whatever the device widths.
     """
-    g = d.gate_to_cont
-    half_pad = d.via_short / 2
-    reach = 3 * g + d.gate + d.gate_space - d.metal1_width / 2
-    low = max(-g + d.metal1_width / 2 + d.metal1_space + half_pad,
-              reach + half_pad - 2 * d.site)
-    high = 3 * g + d.gate + d.gate_space - d.metal1_width / 2 - d.metal1_space - half_pad - d.site
-    width = sites * d.site
-    extent_left = g + d.cont_end
-    extent_right = 3 * g + d.gate + d.gate_space + d.cont_end
-    centred = (width - extent_right + extent_left) / 2
-    best = None
-    for k in range(sites - 2):
-        track = d.metal2_x(k)
-        lowest = max(track - high, d.edge_x + extent_left)
-        highest = min(track - low, width - d.edge_x - extent_right)
-        if lowest > highest + EPSILON:
-            continue
-        x1 = snap(min(max(centred, lowest), highest))
-        if x1 < lowest - EPSILON:
-            x1 = snap(x1 + GRID)
-        if x1 > highest + EPSILON:
-            continue
-        margin = min(x1 - extent_left, width - x1 - extent_right)
-        if best is None or margin > best[0]:
-            best = (margin, x1, k)
-    if best is None:
-        raise LayoutError(f"EINV does not fit in {sites} sites")
-    return best[1], best[2]
+    row.place(inverter("VSS", "VDD", "A", "Y"), align="right")
+
+    # A: gate contact on track 3, out on a poly strip to its Metal2 track
+    row.metal("A", *span_box([row.landing_box(1, track, upright=True) for track in (2, 3)]))
+    row.gate_contact("A_gate", d.track_y(3), side=-1, x=d.metal2_x(1))
+    row.pin("A", 1, 3)
+
+    # Y: drain strap, widened over the last Metal2 track
+    row.strap("Y")
+    row.metal("Y", *span_box([row.landing_box(2, track, upright=True) for track in (2, 3, 4, 5)]))
+    row.pin("Y", 2, 3)
 
 
-def draw_einv(canvas, d, wn, wp, sites=5):
-    """Enable inverter (EN_N to EN) beside a tri-state stack whose supply-side gates are the enables.
+def inverter(ground, supply, gate, drain):
+    """Sub-block: one gate over an N and a P device, sources on the left."""
+    return [Contact("source", n=ground, p=supply, n_at="low", p_at="high"),
+            Gate(f"{gate}_gate", net=gate),
+            Contact(drain, n=drain, p=drain)]
 
-    Columns from the left: EN drain, enable inverter gate (EN_N), shared supply contact, split
-    enable gate (EN on the N side, EN_N on the P side), stack middle, A gate, Y drain. The split
-    gate's P half joins the inverter gate through a poly bridge above the P diffusion, so EN_N
-    needs one contact and A can land between the two halves.
+
+def tristate_leg(enable, enable_n, data, out, prefix=""):
+    """Sub-block: the stacked inverter's gates and output after a shared supply contact.
+
+    The supply-side gate is split (enable on N, enable_n on P), the data gate is whole. The
+    output contacts sit next to the middle of the cell, which leaves Metal1 room above and below.
     """
-    check_width(d, "wn", wn, d.n_bottom, d.n_top)
-    check_width(d, "wp", wp, d.p_bottom, d.p_top)
-    width = frame(canvas, d, sites)
-    n = diffusion_n(d, wn)
-    p = diffusion_p(d, wp)
-    g = d.gate_to_cont
-    pad = d.poly_pad
-    m1 = d.metal1_width
-    x1, track = _einv_origin(d, sites)
-    t_en_n, t_a, t_y = d.metal2_x(track), d.metal2_x(track + 1), d.metal2_x(track + 2)
-
-    # Enable inverter, its supply contact shared with the stack
-    x_en, en_n, en_p = inverter_column(canvas, d, x1, n, p, source_left=False)
-    x_supply = snap(x1 + g)
-    x3, x2, x_out, out_n, out_p = stacked_inverter(canvas, d, x_supply, n, p, split_outer=True)
-
-    # Split enable gate, its P half bridged to the inverter gate above the P diffusion
-    n_low = gate_span(d, n)[0]
-    p_low, p_high = gate_span(d, p)
-    bridge_low = snap(p[1] + d.gate_to_activ)
-    bridge_high = snap(bridge_low + d.gate)
-    top = max(p_high, bridge_high)
-    if top > p_high:
-        gate_line(canvas, d, x1, p_high, top)
-    gate_line(canvas, d, x3, p_low, top)
-    canvas.box("GatPoly", x1 - d.gate / 2, bridge_low, x3 + d.gate / 2, bridge_high)
-
-    # EN: inverter drains, strapped, and wired to the split gate's N half
-    canvas.box("Metal1", x_en - m1 / 2, en_n[0], x_en + m1 / 2, en_p[1])
-    offset = snap(m1 + d.metal1_space - g)
-    y_en = snap(n[1] + d.cont_poly_to_activ + d.cont / 2)
-    x_en_gate = snap(x3 - offset)
-    poly_contact(canvas, d, x_en_gate, y_en, upright=False)
-    gate_line(canvas, d, x3, n_low, y_en)
-    canvas.box("Metal1", x_en - m1 / 2, y_en - d.cont / 2, x_en_gate, y_en + d.cont / 2)
-
-    # EN_N: contact on the inverter gate, track 4
-    y4 = d.track_y(4)
-    x_en_n_gate = snap(x1 + offset)
-    poly_contact(canvas, d, x_en_n_gate, y4)
-    _clear(d, "EN_N to EN", x_en + m1 / 2, x_en_n_gate - m1 / 2)
-    en_n_box = metal1_area_box(d, snap(x_en_n_gate - m1 / 2), snap(y4 - d.via_long / 2),
-                               snap(t_en_n + d.via_short / 2), snap(y4 + d.via_long / 2))
-    canvas.box("Metal1", *en_n_box)
-    pin(canvas, "EN_N", [en_n_box], (t_en_n, y4))
-
-    # A: contact between the split gate's halves, landing on track 4
-    y_a = snap(y_en + pad / 2 + d.gate_space + pad / 2)
-    if y_a + pad / 2 + d.gate_space > snap(p[0] - d.gate_endcap) + EPSILON:
-        raise LayoutError("no room for the A contact between the split gate's halves")
-    x_a_gate = snap(x2 - offset)
-    poly_contact(canvas, d, x_a_gate, y_a)
-    a_box = (snap(t_a - d.via_short / 2), snap(y_a - d.cont / 2 - d.metal1_endcap),
-             snap(x_a_gate + m1 / 2), snap(y4 + d.via_long / 2))
-    canvas.box("Metal1", *a_box)
-    _clear(d, "EN_N to A", en_n_box[2], a_box[0])
-
-    # Y: stack drains
-    y3 = d.track_y(3)
-    y_box = (snap(x_out - m1 / 2), out_n[0], snap(max(x_out + m1 / 2, t_y + d.via_short / 2)), out_p[1])
-    canvas.box("Metal1", *y_box)
-    via_landing(canvas, d, t_y, y3)
-    _clear(d, "A to Y", a_box[2], y_box[0])
-    pin(canvas, "A", [a_box], (t_a, y4))
-    pin(canvas, "Y", [y_box], (t_y, y3))
+    return [Gate(f"{prefix}enable", n=enable, p=enable_n),
+            Gate(f"{prefix}data", net=data),
+            Contact(f"{prefix}out", n=out, p=out, n_at="high", p_at="low")]
 
 
-def draw_tap(canvas, d, sites=3):
+def p_finger(enable_n, data, prefix=""):
+    """Sub-block: a second P stack mirrored about the output, P only."""
+    return [Gate(f"{prefix}data_2", p=data),
+            Gate(f"{prefix}enable_2", p=enable_n),
+            Contact(f"{prefix}supply_2", p="VDD", p_at="high")]
+
+
+def draw_einv(row, d):
+    """Enable inverter, then the tri-state leg with its P stack in two fingers mirrored about Y.
+
+    Only poly and one Metal1 jumper cross the Y strap. The data gates join over the P diffusion,
+    and EN_N reaches the second finger's enable gate on track 6, above Y's P contact. A lands on
+    the right of Y, in the room that the single N stack leaves below the second finger.
+    """
+    columns = [Contact("EN", n="EN", p="EN"), Gate("EN_N_gate", net="EN_N"),
+               Contact("supply", n="VSS", p="VDD", n_at="low", p_at="high")]
+    columns += tristate_leg("EN", "EN_N", "A", "Y") + p_finger("EN_N", "A")
+    row.place(columns, align=("out", 3))
+    half_wire = d.metal1_width // 2
+    half_pad = d.poly_pad // 2
+    y4, y6 = d.track_y(4), d.track_y(6)
+
+    # Poly joins over the P diffusion
+    row.bridge("EN_N_gate", "enable", row.above("p"), second_band="p")
+    row.bridge("data", "data_2", row.above("p"))
+
+    # Y: stack drains strapped, three landings on its own Metal2 track
+    row.strap("out")
+    row.metal("Y", *span_box([row.landing_box(3, track, upright=True) for track in (2, 3, 4)]))
+    row.pin("Y", 3, 3)
+
+    # EN: inverter drains strapped, then across to the split gate's N half
+    strap = row.strap("EN")
+    enable = row.gate_contact("enable", row.above("n") + half_pad, side=-1, band="n", upright=False)
+    row.metal("EN", strap[0], enable[1], enable[2], enable[3])
+
+    # EN_N: inverter gate on track 4, across to a drop left of Y, over Y on track 6 and down
+    # right of Y to the second enable gate, also on track 4
+    gate = row.gate_contact("EN_N_gate", y4, side=+1)
+    drop_left = row.contact_box("supply", "p")[2] + d.metal1_space
+    drop = row.metal("EN_N", drop_left, y4 - half_wire, drop_left + d.metal1_width, y6)
+    row.metal("EN_N", gate[0], y4 - half_wire, drop[2], y4 + half_wire)
+    row.landing("EN_N", 2, 4, upright=False)
+    second = row.gate_contact("enable_2", y4, side=+1, upright=False)
+    drop_right = row.contact_box("supply_2", "p")[0] - d.metal1_space
+    row.metal("EN_N", drop_right - d.metal1_width, second[1], second[2], second[3])
+    row.metal("EN_N", drop_right - d.metal1_width, y4 - half_wire, drop_right, y6)
+    jumper = row.landing_box(3, 6, upright=False)
+    row.metal("EN_N", drop[0], jumper[1], drop_right, jumper[3])
+    row.landing("EN_N", 4, 4, upright=False)
+    row.pin("EN_N", 2, 4)
+
+    # A: contact on the second data gate, Gat.b below the second enable gate's pad
+    y_contact = y4 - 2 * half_pad - d.gate_space
+    short = row.above("n") - (y_contact - half_pad)
+    if short > 0:
+        raise LayoutError(f"A's gate contact is {um(short):.3f} um short of Gat.d above the N diffusion")
+    contact = row.gate_contact("data_2", y_contact, side=+1, x=d.metal2_x(4))
+    low = row.landing_box(4, 1, upright=False)
+    middle = row.landing_box(4, 2, upright=True)
+    row.metal("A", middle[0], low[1], middle[2], contact[3])
+    row.metal("A", low[0], low[1], row.landing_box(5, 1, upright=False)[2], low[3])
+    row.pin("A", 4, 2)
+
+
+def draw_tap(row, d):
     """Ties in the middle of the cell, so that pSD keeps its width round the NWell tie's opening."""
-    width = frame(canvas, d, sites, psd=False)
-    tie_left = snap(d.edge_x + d.psd_width)
-    tie_right = snap(width - tie_left)
+    canvas = row.canvas
+    width = row.width
+    tie_left = d.edge_x + d.psd_width
+    tie_right = width - tie_left
 
     # NWell tie, NW.e inside the NWell, in an opening of the pSD that runs to the NWell edge
-    opening_top = snap(d.height - d.psd_width)
-    nwell_tie = (snap(d.nwell_bottom + d.nwell_tie_enclosure), snap(opening_top - d.psd_to_nplus))
-    well_tie(canvas, d, tie_left, tie_right, nwell_tie, to_top=True)
-    opening_left = snap(tie_left - d.psd_to_nplus)
-    opening_right = snap(tie_right + d.psd_to_nplus)
+    opening_top = d.height - d.psd_width
+    nwell_tie = (d.nwell_bottom + d.nwell_tie_enclosure, opening_top - d.psd_to_nplus)
+    well_tie(canvas, d, tie_left, tie_right, nwell_tie, "VDD")
+    opening_left = tie_left - d.psd_to_nplus
+    opening_right = tie_right + d.psd_to_nplus
     canvas.box("pSD", 0, d.psd_bottom, opening_left, d.height)
     canvas.box("pSD", opening_right, d.psd_bottom, width, d.height)
     canvas.box("pSD", 0, opening_top, width, d.height)
 
     # Substrate tie under its own pSD, which keeps pSD.b from the upper pSD and from a mirrored
     # TAP's across the shared rail
-    psd_low = snap(d.psd_space / 2)
-    psd_high = snap(d.psd_bottom - d.psd_space)
+    psd_low = d.psd_space // 2
+    psd_high = d.psd_bottom - d.psd_space
     canvas.box("pSD", 0, psd_low, width, psd_high)
-    well_tie(canvas, d, tie_left, tie_right, (d.n_bottom, snap(psd_high - d.psd_tie_enclosure)), to_top=False)
-
-
-def draw_fill(canvas, d, sites):
-    frame(canvas, d, sites)
+    well_tie(canvas, d, tie_left, tie_right, (d.n_bottom, psd_high - d.psd_tie_enclosure), "VSS")
 
 
 class _Cell(db.PCellDeclarationHelper):
     title = ""
     lef_class = "CORE"
+    sites = 1
     defaults = {}
 
     def __init__(self):
@@ -220,13 +167,21 @@ class _Cell(db.PCellDeclarationHelper):
         # KLayout reports a failing PCell and leaves it empty, so keep the error for the build.
         try:
             d = dims()
-            check_parameters(self.title, {name: getattr(self, name) for name in self.ranges(d)}, d)
-            canvas = Canvas(self.layout, self.cell)
-            self.draw(canvas, d)
+            params = {name: getattr(self, name) for name in self.ranges(d)}
+            check_parameters(self.title, params, d)
+            if self.layout.dbu != tech.DBU:
+                raise LayoutError(f"the layout's database unit is {self.layout.dbu} um, not {tech.DBU} um")
+            canvas = Canvas(self.layout, self.cell, d)
+            self.draw(canvas, d, {name: nm(snap(value)) for name, value in params.items()})
             canvas.finish()
         except Exception as error:
             ERRORS.append(f"{self.title}: {error}")
             raise
+
+    def draw(self, canvas, d, widths):
+        row = Row(canvas, d, self.sites, **widths)
+        self.draw_row(row, d)
+        row.finish()
 
 
 PARAMETERS = {"wn": "N width", "wp": "P width"}
@@ -243,51 +198,64 @@ def check_parameters(name, params, d=None):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise LayoutError(f"{name}: {key} = {value!r} is not a number")
         low, high = ranges[key]
-        if not low - EPSILON <= value <= high + EPSILON:
+        if not low - tech.EPSILON <= value <= high + tech.EPSILON:
             raise LayoutError(f"{name}: {key} = {value:g} um is outside its range, {low:.2f} to {high:.2f} um")
 
 
 def _device_ranges(d):
-    # One diffusion contact must fit across the narrowest device
-    least = snap(d.cont + 2 * d.cont_activ_enclosure)
-    return {"wn": (least, snap(d.n_top - d.n_bottom)), "wp": (least, snap(d.p_top - d.p_bottom))}
+    """One diffusion contact across the narrowest device, the template's limits for the widest."""
+    least = um(d.least_device)
+    return {"wn": (least, um(d.n_top - d.n_bottom)), "wp": (least, um(d.p_top - d.p_bottom))}
 
 
 class Inv(_Cell):
     title = "INV_X1"
-    defaults = {"wn": 0.42, "wp": 0.60}
+    sites = 3
+    defaults = {"wn": 0.42, "wp": 0.74}
 
     @classmethod
     def ranges(cls, d):
         return _device_ranges(d)
 
-    def draw(self, canvas, d):
-        draw_inv(canvas, d, self.wn, self.wp)
+    def draw_row(self, row, d):
+        draw_inv(row, d)
 
 
 class Einv(_Cell):
     title = "EINV_X1"
-    defaults = {"wn": 0.42, "wp": 0.60}
+    sites = 6
+    defaults = {"wn": 0.70, "wp": 0.74}
 
     @classmethod
     def ranges(cls, d):
-        """The A contact sits between the split gate's halves above the N diffusion, so wn stops there."""
+        """EN_N's contact on track 4 bounds both devices.
+
+        Below it the split gate's EN pad must keep Gat.b, which caps the N diffusion. Above it
+        the supply's P contact must keep M1.b from its Metal1, which keeps a floor under the P
+        diffusion.
+        """
         ranges = _device_ranges(d)
-        a_contact_room = (d.p_bottom - d.gate_endcap - 2 * d.gate_space - 1.5 * d.poly_pad
-                          - d.cont_poly_to_activ - d.cont / 2)
-        ranges["wn"] = (ranges["wn"][0], snap(min(ranges["wn"][1], a_contact_room - d.n_bottom)))
+        pad = d.poly_pad
+        n_top = d.track_y(4) - pad // 2 - d.gate_space - pad - d.gate_to_activ
+        metal_top = d.track_y(4) + d.cont // 2 + d.metal1_endcap
+        p_top = metal_top + d.metal1_space + d.cont + d.cont_activ_enclosure
+        ranges["wn"] = (ranges["wn"][0], um(min(n_top, d.n_top) - d.n_bottom))
+        ranges["wp"] = (um(max(p_top - d.p_bottom, d.least_device)), ranges["wp"][1])
         return ranges
 
-    def draw(self, canvas, d):
-        draw_einv(canvas, d, self.wn, self.wp)
+    def draw_row(self, row, d):
+        draw_einv(row, d)
 
 
 class Tap(_Cell):
     title = "TAP"
     lef_class = "CORE WELLTAP"
+    sites = 3
 
-    def draw(self, canvas, d):
-        draw_tap(canvas, d)
+    def draw(self, canvas, d, widths):
+        row = Row(canvas, d, self.sites, psd=False)
+        draw_tap(row, d)
+        row.finish()
 
 
 class Fill1(_Cell):
@@ -295,8 +263,8 @@ class Fill1(_Cell):
     lef_class = "CORE SPACER"
     sites = 1
 
-    def draw(self, canvas, d):
-        draw_fill(canvas, d, self.sites)
+    def draw_row(self, row, d):
+        pass
 
 
 class Fill2(Fill1):
