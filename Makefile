@@ -21,7 +21,7 @@ PYTEST = $(PY) -m pytest -q || (status=$$?; \
 timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
   echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract rules test pytest signoff clean
+.PHONY: all venv gds lef extract rules sweep sweep-config test pytest signoff clean
 
 all: gds extract
 
@@ -50,6 +50,13 @@ extract: gds
 rules: venv
 	$(PY) -m cadmux.rules --out tech/sg13g2_rules.toml
 
+# Variants at the ends and middle of every PCell range, judged by signoff/sweep.toml
+sweep: venv
+	$(PY) -m cadmux.sweep --out build/sweep
+
+sweep-config: venv
+	$(PY) -m cadmux.sweep --config signoff/sweep.toml
+
 pytest: venv
 	@$(PYTEST)
 
@@ -62,6 +69,8 @@ test:
 	@$(call timed,gds,$(MAKE) --no-print-directory gds CELLS=)
 	@$(call timed,pytest,$(PYTEST))
 	@mkdir -p build; $(call timed,signoff run,signoff run $(CONFIG) | tee build/signoff.out)
+	@$(call timed,sweep,$(MAKE) --no-print-directory sweep)
+	@$(call timed,signoff run sweep,signoff run signoff/sweep.toml | tee build/signoff-sweep.out)
 
 clean:
 	rm -rf build
