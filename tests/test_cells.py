@@ -11,6 +11,7 @@ from cadmux.build import build_cell, main as build_main
 from cadmux.cells.draw import dims
 from cadmux.cells.leaves import LayoutError
 from cadmux.cells.library import CELLS
+from cadmux.pins import landings
 
 TEMPLATE = tech.template()
 SITE = TEMPLATE["site"]["width"]
@@ -127,11 +128,44 @@ def test_pins_land_on_the_track_grid(built, name):
         assert covers(layout, "Metal1.pin", um_box(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01)), label
 
 
-def test_default_device_widths(built):
-    activ = region(built["INV_X1"], "Activ")
-    dbu = built["INV_X1"].dbu
-    heights = sorted(round(polygon.bbox().height() * dbu, 3) for polygon in activ.each())
-    assert heights == [0.42, 0.60]
+@pytest.mark.parametrize("name, widths", [("INV_X1", [0.42, 0.74]), ("EINV_X1", [0.70, 0.74])])
+def test_default_device_widths(built, name, widths):
+    activ = region(built[name], "Activ")
+    dbu = built[name].dbu
+    heights = sorted({round(polygon.bbox().height() * dbu, 3) for polygon in activ.each()})
+    assert heights == widths
+
+
+@pytest.mark.parametrize("name, sites", [("INV_X1", 3), ("EINV_X1", 6), ("TAP", 3), ("FILL1", 1), ("FILL2", 2)])
+def test_sites(built, name, sites):
+    assert round(width_of(built[name]) / SITE) == sites
+
+
+# Pin access
+
+@pytest.mark.parametrize("name", list(CELLS))
+def test_every_signal_pin_has_two_landings(built, name):
+    signal = {label for label, _, _ in labels(built[name]) if label not in SUPPLIES}
+    if not signal:
+        return
+    found = landings(built[name])
+    assert set(found) == signal
+    for pin, crossings in found.items():
+        assert len(set(crossings)) >= 2, (name, pin, crossings)
+
+
+def test_documented_landings_are_the_cells(built):
+    text = (tech.ROOT / "doc" / "cells.rst").read_text(encoding="utf-8")
+    section = text[text.index("Pin access"):]
+    rows = re.findall(r"^(\w+)\s+(\w+)\s+(\d+)\s+(\S.*?)\s*$", section, re.MULTILINE)
+    documented = {(name, pin): (int(count), crossings) for name, pin, count, crossings in rows if name in CELLS}
+    actual = {}
+    for name, layout in built.items():
+        if not any(label not in SUPPLIES for label, _, _ in labels(layout)):
+            continue
+        for pin, crossings in landings(layout).items():
+            actual[(name, pin)] = (len(crossings), ", ".join(f"{k}/{track}" for k, track in crossings))
+    assert documented == actual
 
 
 # Parameter ranges
