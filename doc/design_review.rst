@@ -179,10 +179,11 @@ own short ngspice and ``signoff`` runs, and none of those runs was repeated for 
        2.10 times that (2.12 at ss). Two P fingers reach 1.06 times, but need 2.45 um of
        Activ, and 5 sites leave 2.19 um.
      - High
-     - EINV_X1 may take 6 sites, with its P stack in two fingers.
-     - The drive bench rows at tt and ss on the extracted netlists, listed in
-       ``signoff/pending`` as ``release1:bench:drive``.
-     - Open
+     - EINV_X1 takes 6 sites, with its P stack in two fingers and its N stack at 0.70 um.
+     - The ``[[spec]]`` rows ``einv_rise_ratio`` and ``einv_fall_ratio`` of the drive bench
+       (``benches/drive.sp``), at tt and ss on the extracted netlists. MUX2_X1's rows wait for
+       MUX2_X1 and are listed as ``release1:bench:drive_mux2``.
+     - Fixed for INV_X1 and EINV_X1
    * - R13
      - A device current probe works on the schematic and fails on the extracted netlist,
        whose devices are renamed. Four extracted INV_X1 are 6.4% slower than their

@@ -16,8 +16,9 @@ On a fresh machine, two commands do all the set-up:
     make test
 
 `make` builds everything that exists so far, which is the GDS of each cell, the library's
-LEF and the extraction. `make test` runs pytest and then the whole sign-off run
-(`signoff run signoff/cadmux.toml`), printing the time of each step. Both create the
+LEF and the extraction. `make test` runs pytest, the whole sign-off run of the library
+(`signoff run signoff/cadmux.toml`, whose drive bench is `benches/drive.sp`), and then the
+sweep (`signoff run signoff/sweep.toml`), printing the time of each step. Both create the
 Python environment in `.venv` on first use and install the package into it. The kit is
 read from `$PDK_ROOT/ihp-sg13g2`, and the row template is described in `doc/template.rst`.
 
@@ -35,6 +36,8 @@ Other targets are used while working on the library:
 | `make lef` | builds the whole library and copies its LEF to `views/lef/cadmux7t.lef`, the committed view that `signoff` checks against a fresh build |
 | `make extract` | extracts the layouts with `signoff extract` (`CELLS=` as for `make gds`) |
 | `make rules` | rewrites `tech/sg13g2_rules.toml` from the kit's documents (`python -m cadmux.rules`) |
+| `make sweep` | builds variant cells at the ends and the middle of every PCell parameter range, with their CDL and LEF, under `build/sweep/` |
+| `make sweep-config` | rewrites `signoff/sweep.toml`, the sign-off configuration of those variants, from the PCell ranges |
 
 `signoff/pending` lists every item that is still open, one row each with its reason.
 CI (`.ci/run`) installs the Debian packages it needs, checks that the tools and the kit
@@ -45,10 +48,11 @@ are present, runs `make test` and prints the pending list at the end of every ru
 | Path | Holds |
 |---|---|
 | `tech/` | the rule table and the template values |
-| `cadmux/` | the Python package with the PCells, the LEF writer, the rule reader and the template check |
+| `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the rule reader and the template check |
 | `cells/` | hand-written CDL schematics, one file per cell |
 | `views/` | committed generated views (the LEF so far) |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `benches/` | SPICE decks of the project's own benches |
+| `signoff/` | the sign-off configurations of the library and the sweep, the locked limits and the pending list |
 | `doc/` | the project's documents |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
 | `build/` | everything built, never committed |
