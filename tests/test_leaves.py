@@ -50,10 +50,6 @@ TIES = [
     pytest.param(D.nwell_bottom + D.nwell_tie_enclosure, "VDD", id="nwell"),
 ]
 
-# A band away from TAP's own, where a floor division once dropped the second contact
-OFF_TEMPLATE = pytest.param(500, "VSS", id="off_template")
-
-
 def draw_tie(bottom, height, net):
     canvas = new_canvas()
     frame(canvas, D, 3)
@@ -75,11 +71,19 @@ def check_strap(canvas, bottom, height, net):
         assert strap[1] == 0
 
 
+@pytest.mark.parametrize("height, count", [(ONE, 1), (TWO - 5, 1), (TWO, 2)], ids=["one", "just_under_two", "two"])
 @pytest.mark.parametrize("bottom, net", TIES)
-def test_well_tie_one_contact(bottom, net):
-    canvas = draw_tie(bottom, ONE, net)
-    assert len(canvas.boxes["Cont"]) == 1
-    check_strap(canvas, bottom, ONE, net)
+def test_well_tie_contacts(bottom, net, height, count):
+    canvas = draw_tie(bottom, height, net)
+    assert len(canvas.boxes["Cont"]) == count
+    check_strap(canvas, bottom, height, net)
+
+
+# A band away from TAP's own, where a floor division once dropped the second contact
+def test_well_tie_two_contacts_off_template():
+    canvas = draw_tie(500, TWO, "VSS")
+    assert len(canvas.boxes["Cont"]) == 2
+    check_strap(canvas, 500, TWO, "VSS")
 
 
 @pytest.mark.parametrize("bottom, net", TIES)
@@ -88,17 +92,3 @@ def test_well_tie_too_narrow(bottom, net):
     message = f"tie from {bottom} to {bottom + height} nm is too narrow for a contact"
     with pytest.raises(LayoutError, match=f"^{re.escape(message)}$"):
         draw_tie(bottom, height, net)
-
-
-@pytest.mark.parametrize("bottom, net", TIES + [OFF_TEMPLATE])
-def test_well_tie_two_contacts(bottom, net):
-    canvas = draw_tie(bottom, TWO, net)
-    assert len(canvas.boxes["Cont"]) == 2
-    check_strap(canvas, bottom, TWO, net)
-
-
-@pytest.mark.parametrize("bottom, net", TIES)
-def test_well_tie_just_under_two_contacts(bottom, net):
-    canvas = draw_tie(bottom, TWO - 5, net)
-    assert len(canvas.boxes["Cont"]) == 1
-    check_strap(canvas, bottom, TWO - 5, net)

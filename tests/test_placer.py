@@ -83,22 +83,17 @@ def test_net_in_two_pieces_is_refused():
         canvas.finish()
 
 
-def test_notch_under_m1b_is_refused():
+@pytest.mark.parametrize("slot, fails", [(D.metal1_space, False), (D.metal1_space - 5, True)])
+def test_slot_of_a_u_shape(slot, fails):
     canvas = new_canvas()
-    # A U shape whose slot is 5 nm under M1.b
-    canvas.metal1("A", 0, 0, 500 + D.metal1_space - 5, 200)
+    canvas.metal1("A", 0, 0, 500 + slot, 200)
     canvas.metal1("A", 0, 200, 250, 600)
-    canvas.metal1("A", 250 + D.metal1_space - 5, 200, 500 + D.metal1_space - 5, 600)
-    with pytest.raises(LayoutError, match="notches under M1.b"):
+    canvas.metal1("A", 250 + slot, 200, 500 + slot, 600)
+    if fails:
+        with pytest.raises(LayoutError, match="notches under M1.b"):
+            canvas.finish()
+    else:
         canvas.finish()
-
-
-def test_slot_at_m1b_is_kept():
-    canvas = new_canvas()
-    canvas.metal1("A", 0, 0, 500 + D.metal1_space, 200)
-    canvas.metal1("A", 0, 200, 250, 600)
-    canvas.metal1("A", 250 + D.metal1_space, 200, 500 + D.metal1_space, 600)
-    canvas.finish()
 
 
 @pytest.mark.parametrize("box", [(0, 0, 203, 200), (0, 0, 200.0, 200)])
