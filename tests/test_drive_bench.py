@@ -1,3 +1,5 @@
+"""Drive bench arithmetic against ideal switched resistors, and its failures."""
+
 import math
 import os
 import re
