@@ -135,13 +135,18 @@ def subcircuit_ports(cdl_path, cell):
     return ports
 
 
+def _cells(listed):
+    """Names of the variants and the tap, and the library cell each is drawn from."""
+    names = [name for name, _, _ in listed] + [TAP]
+    sources = {name: cell for name, cell, _ in listed}
+    return names, sources
+
+
 def config_text(cdl_dir=None, out=OUT):
     """The sign-off configuration of the variants and the tap, judged as drawn."""
     cdl_dir = Path(cdl_dir or tech.ROOT / "cells")
     out = Path(out)
-    listed = variants()
-    names = [name for name, _, _ in listed] + [TAP]
-    sources = {name: cell for name, cell, _ in listed}
+    names, sources = _cells(variants())
     sources[TAP] = TAP
 
     lines = [
@@ -196,8 +201,7 @@ def build(out=OUT, cdl_dir=None):
     shutil.copyfile(tap_cdl, out / "cdl" / f"{TAP}.cdl")
 
     # One LEF for the variants and the tap
-    names = [name for name, _, _ in listed] + [TAP]
-    sources = {name: cell for name, cell, _ in listed}
+    names, sources = _cells(listed)
     generator = f"make sweep (python -m cadmux.sweep) from {out.as_posix()}/gds and {out.as_posix()}/cdl"
     lef = out / "lef" / LEF_NAME
     lef.parent.mkdir(parents=True)
