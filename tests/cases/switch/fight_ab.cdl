@@ -1,0 +1,8 @@
+* Two inverters, from A and from B, both driving Y
+.SUBCKT FIGHT A B Y VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MN1 Y B VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP1 Y B VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+.ENDS

@@ -1,0 +1,6 @@
+* Inverter whose N device has lost its bulk
+.SUBCKT INV A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+.ENDS

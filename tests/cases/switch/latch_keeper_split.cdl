@@ -1,0 +1,21 @@
+* Latch open while CLK = 1, with a clocked feedback keeper in stacks of its own
+* The keeper lets S go at the CLK edge and the clocked inverter takes it one step later, when
+* CLKB has switched, so S has no path for one step (a gap).
+.SUBCKT LATCH D CLK Q VDD VSS
+*.PININFO D:I CLK:I Q:O VDD:B VSS:B
+MN0 CLKB CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP0 CLKB CLK VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+* Clocked inverter
+MP1 p1 D VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP2 S CLKB p1 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MN1 S D n1 VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN2 n1 CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+* Keeper
+MP4 p2 Q VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MP5 S CLK p2 VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+MN4 S Q n2 VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN5 n2 CLKB VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+* Output inverter
+MN3 Q S VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP3 Q S VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+.ENDS

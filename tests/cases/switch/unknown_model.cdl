@@ -1,0 +1,7 @@
+* Inverter with a varicap on its output
+.SUBCKT INV A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP0 Y A VDD VDD sg13_lv_pmos m=1 w=600n l=130n ng=1
+XC0 Y VSS Y VSS sg13_hv_svaricap w=3.74u l=0.3u Nx=1
+.ENDS
