@@ -220,10 +220,13 @@ def test_documented_ranges_are_the_pcells():
 
 
 def test_signoff_configuration_lists_the_library():
+    """Every PCell, and the cells not drawn yet, whose rows are judged on the schematic."""
     with open(tech.ROOT / "signoff" / "cadmux.toml", "rb") as handle:
         configuration = tomllib.load(handle)
-    assert configuration["library"]["cells"] == list(CELLS)
-    assert [cell["name"] for cell in configuration["cell"]] == list(CELLS)
+    undrawn = [cell["name"] for cell in configuration["cell"] if cell.get("layout") == ""]
+    assert undrawn == ["DETFF_X1"]
+    assert [name for name in configuration["library"]["cells"] if name not in undrawn] == list(CELLS)
+    assert [cell["name"] for cell in configuration["cell"] if cell["name"] not in undrawn] == list(CELLS)
 
 
 def test_unknown_cell_is_refused(tmp_path, capsys):

@@ -1,0 +1,6 @@
+* Ideal DETFF_X1 whose DCN sits 120 mV and DCP 60 mV off their stored levels
+.include core.sp
+
+.subckt DETFF_X1 D CLK Q VDD VSS
+XCORE D CLK Q VDD VSS ctp ctn scp scn dcn dcp IDEAL_DETFF dcn_dip=0.12 dcp_dip=0.06
+.ends

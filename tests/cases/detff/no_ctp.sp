@@ -1,0 +1,6 @@
+* Ideal DETFF_X1 whose inner net ctp is named ctq
+.include core.sp
+
+.subckt DETFF_X1 D CLK Q VDD VSS
+XCORE D CLK Q VDD VSS ctq ctn scp scn dcn dcp IDEAL_DETFF
+.ends
