@@ -21,7 +21,7 @@ PYTEST = $(PY) -m pytest -q || (status=$$?; \
 timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
   echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract rules sweep sweep-config test pytest signoff clean
+.PHONY: all venv gds lef extract rules sweep sweep-config detff-study switch test pytest signoff clean
 
 all: gds extract
 
@@ -56,6 +56,19 @@ sweep: venv
 
 sweep-config: venv
 	$(PY) -m cadmux.sweep --config signoff/sweep.toml
+
+# DETFF_X1 topology study: column plan, pulse widths, ideal handover and crossed enables
+detff-study: venv
+	$(PY) -m cadmux.cells.detff
+	$(PY) -m cadmux.detff_study pulse
+	$(PY) -m cadmux.detff_study handover
+	$(PY) -m cadmux.detff_study crossed
+
+# Switch-level check of every cell schematic with transistors
+switch: venv
+	$(PY) -m cadmux.checks.switch cells/INV_X1.cdl
+	$(PY) -m cadmux.checks.switch cells/EINV_X1.cdl --three-state Y
+	$(PY) -m cadmux.checks.switch cells/DETFF_X1.cdl --accept cadmux/checks/gaps.toml
 
 pytest: venv
 	@$(PYTEST)
