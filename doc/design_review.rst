@@ -57,9 +57,14 @@ Findings
        Contention is checked at switch level in the transitional states and by transient.
        A local inverted clock is allowed only as a recorded departure, counted against
        the area goal before layout.
-     - The DET-FF topology study (``doc/detff_topology.rst``) and its transient bench at
-       tt 1.2 V, ss 1.08 V and 125 C, and tt 0.6 V.
-     - Open
+     - The topology study (``doc/detff_topology.rst``) kept the text's reading with no
+       inverted clock. The switch-level check finds no contention in any reachable state
+       or unit-delay step (``tests/test_switch.py``). The ``detff`` bench rows at tt 1.2 V,
+       ss 1.08 V and 125 C, and tt 0.6 V are met on the schematic in ``signoff run``, and a
+       variant with crossed output enables fails the overlap and crowbar rows
+       (``tests/test_detff_study.py``). The rows on the extracted cell wait for its layout,
+       listed as ``cadmux:spec:detff_*``.
+     - Fixed on the schematic, layout pending
    * - R4
      - The middle net of a two-high stack (the NAND for CTN at CLK = 0, D = 0) has no path
        to either rail in a reachable state. The first definition of the floating-node
@@ -68,10 +73,14 @@ Findings
      - A net is reported only when it floats in a reachable state and reaches a
        transistor gate or a cell port. Nets inside a series stack are exempt by their
        structure, never by their name.
-     - The floating-node check's tests (a two-high NAND passes, a latch without its
-       keeper fails, the clean DETFF_X1 passes, the pull-up fault names SCP at CLK = 1,
-       D = 1) and its runs on INV_X1, EINV_X1, MUX2_X1 and the extracted sg13g2_nand2_1.
-     - Open
+     - ``tests/test_switch.py``: a two-high NAND passes, a latch without its keeper fails,
+       DETFF_X1 passes with its gaps accepted, and the copy without the CTN pull-up floats
+       SCP at CLK = 1, D = 0 with a stored 0. That is the state of the reading kept; the D = 1
+       of this finding belonged to the reading fed from D. INV_X1, EINV_X1 (Y three-state)
+       and the kit's sg13g2_nand2_1 from its CDL pass, and every later cell's CDL is run too.
+       Runs on extracted netlists wait for the DETFF_X1 layout
+       (``release1:DETFF_X1:switch_extracted``).
+     - Fixed, extracted runs pending
    * - R5
      - Mismatch is drawn only in the kit's mismatch sections (mos_tt_mismatch and the
        like). A runner that loads the plain tt section, or loops samples in one process
@@ -194,9 +203,11 @@ own short ngspice and ``signoff`` runs, and none of those runs was repeated for 
      - Overlap of the DET-FF output stages is judged from their gate nets' voltages and the
        crowbar charge per edge drawn from VDD. The ideal-handover comparison is a schematic
        result of the topology study. DETFF_X1 has ``layout = ""`` until its layout exists.
-     - The topology bench rows, first on the schematic and then on the extracted cell,
-       listed as ``release1:DETFF_X1:topology_bench``.
-     - Open
+     - The ``detff`` bench rows judge the stages by their gate nets and the crowbar
+       charge, and are met on the schematic while DETFF_X1 has ``layout = ""``. The
+       ideal-handover comparison in ``doc/detff_topology.rst`` is within 3.3% on the
+       schematic. The rows on the extracted cell are listed as ``cadmux:spec:detff_*``.
+     - Fixed on the schematic, layout pending
    * - R14
      - Deviceless via-pad arrays as cells of their own configuration pass drc, lvs, pex and
        lef, and logic ends in ERROR because it has nothing to judge. A bench standing in for
@@ -252,7 +263,8 @@ exists yet. Each sets a rule that the part must follow when it is built.
      - The minimum high and low CLK pulse widths are measured at each corner, with D
        stable and opposite to the old bit of the latch that opens. Both go to Liberty as
        min_pulse_width, and the DET arc completeness check requires them.
-     - Open, listed in ``signoff/pending``
+     - Measured on the schematic (``doc/detff_topology.rst``: 80 and 74 ps at tt, 130 and
+       112 ps at ss, each lost 30% shorter). Liberty is listed in ``signoff/pending``
    * - L2
      - Four checked edges after settling cannot make Q rise and fall at both clock edges.
        Changes of Q alternate in direction, so four changes at alternating edges put

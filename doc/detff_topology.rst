@@ -1,0 +1,529 @@
+DETFF_X1 topology
+=================
+
+DETFF_X1 is the library's static single-phase clocked dual-edge flip-flop (SSPC DET-FF): Q
+takes D at both edges of CLK. Our copy of the paper has its text only, so the circuit below
+is reconstructed from that text and then proved at switch level and by transient on the
+1.2 V sg13_lv devices before any layout is drawn. The schematic is ``cells/DETFF_X1.cdl``.
+
+The reading kept
+----------------
+
+The cell follows the paper's text. Its operation section fixes CTP as the NOR (it "cannot be 1
+while CLK = 1") and CTN as the NAND, and its example "since CLK = 1, CTN = DCN" (with the
+overbar lost) feeds the NAND from the internal node DCN. By symmetry the NOR is fed from DCP::
+
+    CTP = NOR(CLK, DCP)        CTN = NAND(CLK, DCN)
+
+This reading passed every check below, so the reading fed from D, which design review R3
+showed to fight at every edge that changes Q, was not needed, and the cell has no local
+inverted clock. It stays single-phase.
+
+The upper latch samples while CLK = 1 and holds while CLK = 0. Its stacked input inverter
+drives DCP = !D, with its P stack gated by CTP (always 0 while CLK = 1) and its N stack by
+CLK. SCP comes from a tri-state inverter of DCP whose N enable is CTN, with a P device gated
+by CTN that pulls SCP up while CTN = 0, so SCP = NAND(DCP, CTN) is static in every state.
+When CLK falls, CTN goes to 1 and SCP becomes the sampled D. The lower latch is the mirror
+image: it samples while CLK = 0 into DCN, and SCN = NOR(DCN, CTP). Each latch drives QB
+through a stacked output inverter that conducts only while that latch holds, and Q is QB
+buffered by an inverter, so the stacked stages never see the routed load.
+
+The trick of the single-phase clock is in the holding side. While CLK = 0, CTP = !DCP is
+the upper latch's own stored bit. It turns off the input stage's P stack once DCP is 0 and
+keeps DCP at 0 through MN6, and while DCP is 1 the pull-up MP6-MP7 (CLK and SCP) holds it.
+The lower latch does the same with CTN while CLK = 1. No device that holds a node is on
+while the input stage of its latch writes that node, so no write has to overpower a keeper.
+
+Netlist
+-------
+
+Every device has the minimum length of 0.13 um. N devices are 0.42 um and P devices
+0.60 um wide, except the output inverter's P device, which is 0.74 um like INV_X1's, so that
+Q's edges balance into the routed load. Stacks are listed from the rail, "-" for series and
+"," for parallel, with each device's gate in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 33 33
+
+   * - Stage
+     - Output
+     - Pull-up
+     - Pull-down
+   * - CTP trigger (NOR)
+     - CTP
+     - MP0 (CLK) - MP1 (DCP)
+     - MN0 (CLK), MN1 (DCP)
+   * - CTN trigger (NAND)
+     - CTN
+     - MP2 (CLK), MP3 (DCN)
+     - MN2 (CLK) - MN3 (DCN)
+   * - Upper input stage
+     - DCP
+     - MP4 (CTP) - MP5 (D)
+     - MN5 (CLK) - MN4 (D)
+   * - Upper keepers
+     - DCP
+     - MP6 (CLK) - MP7 (SCP)
+     - MN6 (CTP)
+   * - SCP tri-state inverter and pull-up
+     - SCP
+     - MP8 (DCP), MP9 (CTN)
+     - MN8 (CTN) - MN7 (DCP)
+   * - Upper output stage
+     - QB
+     - MP10 (CLK) - MP11 (SCP)
+     - MN10 (CTP) - MN9 (SCP)
+   * - Lower input stage
+     - DCN
+     - MP12 (CLK) - MP13 (D)
+     - MN12 (CTN) - MN11 (D)
+   * - Lower keepers
+     - DCN
+     - MP14 (CTN)
+     - MN14 (CLK) - MN13 (SCN)
+   * - SCN tri-state inverter and pull-down
+     - SCN
+     - MP15 (CTP) - MP16 (DCN)
+     - MN15 (DCN), MN16 (CTP)
+   * - Lower output stage
+     - QB
+     - MP17 (CTN) - MP18 (SCN)
+     - MN18 (CLK) - MN17 (SCN)
+   * - Output inverter
+     - Q
+     - MP19 (QB)
+     - MN19 (QB)
+
+The cell has 40 transistors, as many as the paper's: 4 in each trigger gate, 11 in each latch
+(input stage, keepers and SCP or SCN gate), 4 in each output stage and 2 in the output
+inverter.
+
+Node drivers
+------------
+
+The table gives every internal node in each of the eight states of (CLK, D, stored bit),
+where the stored bit is Q, held by the lower latch while CLK = 1 and by the upper latch
+while CLK = 0. Each entry is the node's value and the devices that drive it. A node never
+has a path to both rails and never floats in these states. ``tests/test_detff_topology.py``
+holds the values to the reachable states of the switch-level check.
+
+.. list-table::
+   :header-rows: 2
+   :stub-columns: 1
+
+   * - CLK
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - D, Q
+     - 0, 0
+     - 0, 1
+     - 1, 0
+     - 1, 1
+     - 0, 0
+     - 0, 1
+     - 1, 0
+     - 1, 1
+   * - CTP
+     - 0 MN0
+     - 0 MN0
+     - 0 MN0
+     - 0 MN0
+     - 0 MN1
+     - 1 MP0-MP1
+     - 0 MN1
+     - 1 MP0-MP1
+   * - CTN
+     - 0 MN2-MN3
+     - 1 MP3
+     - 0 MN2-MN3
+     - 1 MP3
+     - 1 MP2
+     - 1 MP2
+     - 1 MP2
+     - 1 MP2
+   * - DCP
+     - 1 MP4-MP5
+     - 1 MP4-MP5
+     - 0 MN5-MN4
+     - 0 MN5-MN4
+     - 1 MP4-MP5, MP6-MP7
+     - 0 MN6
+     - 1 MP6-MP7
+     - 0 MN6
+   * - DCN
+     - 1 MP14
+     - 0 MN14-MN13
+     - 1 MP14
+     - 0 MN14-MN13, MN12-MN11
+     - 1 MP12-MP13
+     - 1 MP12-MP13
+     - 0 MN12-MN11
+     - 0 MN12-MN11
+   * - SCP
+     - 1 MP9
+     - 0 MN8-MN7
+     - 1 MP8, MP9
+     - 1 MP8
+     - 0 MN8-MN7
+     - 1 MP8
+     - 0 MN8-MN7
+     - 1 MP8
+   * - SCN
+     - 0 MN15
+     - 1 MP15-MP16
+     - 0 MN15
+     - 1 MP15-MP16
+     - 0 MN15
+     - 0 MN15, MN16
+     - 1 MP15-MP16
+     - 0 MN16
+   * - QB
+     - 1 MP17-MP18
+     - 0 MN18-MN17
+     - 1 MP17-MP18
+     - 0 MN18-MN17
+     - 1 MP10-MP11
+     - 0 MN10-MN9
+     - 1 MP10-MP11
+     - 0 MN10-MN9
+   * - Q
+     - 0 MN19
+     - 1 MP19
+     - 0 MN19
+     - 1 MP19
+     - 0 MN19
+     - 1 MP19
+     - 0 MN19
+     - 1 MP19
+
+Departures and choices
+----------------------
+
+* The paper names the gates once the other way round ("CTP, CTN ... generated by the NAND
+  and NOR gates, respectively"). The cell follows its operation text, where CTP is the NOR
+  and CTN the NAND.
+* The text does not say what gates the second device of each input stage. It is CLK (MN5
+  in the upper latch, MP12 in the lower), the one signal that switches off at the edge that
+  closes the latch.
+* The text does not describe how DCP and DCN are held. Their keepers are MN6 (CTP) with
+  MP6-MP7 (CLK, SCP) on DCP, and MP14 (CTN) with MN14-MN13 (CLK, SCN) on DCN. A keeper
+  enabled by CTN instead fights the input stage when D falls while the upper latch is open,
+  because CTN stays 1 through CLK = 1 whenever the lower latch holds a 1 (design review R3
+  saw this stall DCP near 0.24 V). CTP is 0 throughout CLK = 1, so MN6 is off whenever the
+  upper input stage writes.
+* The output stages take the trigger of their own latch as enable: CTP on the upper N
+  stack and CTN on the lower P stack. The reverse choice also works at switch level,
+  because an enable left on during the other phase only doubles a drive of the same value,
+  but at the edges the stage that should let go is then switched off one gate later than the
+  other turns on. That variant (``benches/detff_crossed_enables.cdl``) fights for 295 ps
+  over a run at tt and draws 10.5 fC in its worst phase, over the crowbar row's 5 fC (run
+  ``python -m cadmux.detff_study crossed``, table below). With the chosen enables the
+  outgoing stage always stops first, so QB has a short gap instead of a fight.
+* Q is buffered from QB, as the plan asks. With the buffer the count is the paper's 40.
+* The output inverter's P device is 0.74 um rather than 0.60 um, as in INV_X1.
+
+Switch-level check
+------------------
+
+``cadmux/checks/switch.py`` enumerates the inputs and stored states of a flat netlist and
+gives every net its conducting paths to VDD and VSS. Reachable states are found by toggling
+one input at a time from every fully driven stable state and settling in unit-delay steps.
+A net that floats in a reachable state and reaches a gate or a port is reported, and so is a
+net pulled both ways in a reachable state or in any step of a settle. The middle net of a
+series stack touches no gate or port, so it is exempt by its structure. The check reads the
+same schematic or an extracted netlist, whose net names it never relies on.
+
+On ``cells/DETFF_X1.cdl`` it finds eight reachable states, the eight of the table above, no
+floating net and no contention. It reports eight gaps, all one step long, which it accepts
+only as listed in ``cadmux/checks/gaps.toml`` with their reasons and bounds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 50 26
+
+   * - Net
+     - Edge
+     - Reason
+     - Bound
+   * - QB
+     - CLK rise, CLK fall
+     - The stage that held QB lets go one step before the other takes it, which waits
+       for its trigger or its SCP or SCN.
+     - ``detff_gap`` rows
+   * - DCN
+     - CLK rise
+     - MP12 lets DCN go at the edge, and its keeper MP14 holds it once CTN has fallen.
+     - ``detff_keeper`` rows
+   * - DCP
+     - CLK fall
+     - MN5 lets DCP go at the edge, and its keeper MN6 holds it once CTP has risen.
+     - ``detff_keeper`` rows
+
+The DCN and DCP gaps are the price of the single-phase clock. A storage node holds its charge
+for one gate delay after the edge that closes its latch, until the trigger turns its keeper
+on, so D must not move in that time. The bench moves D 0.3 ns after every edge.
+
+With MP9, the pull-up on SCP gated by CTN, removed (``tests/cases/switch/DETFF_X1_no_ctn_pullup.cdl``),
+SCP floats in exactly one state of the table: CLK = 1, D = 0 and a stored 0. There CTN = 0
+turns MN8 off and DCP = 1 turns MP8 off. Design review R4 worked this case for the reading
+fed from D, where it falls at D = 1. The [[fault]] entry that plants this removal in the
+layout comes with the DETFF_X1 PCell.
+
+Transient bench
+---------------
+
+``benches/detff_topology.sp`` is the ``detff`` bench of ``signoff/cadmux.toml``. It drives
+CLK with 4 ns phases and 50 ps ramps, sets both latches to 0 with two edges, and judges the
+next ten. D is stable and unlike the stored bit at both edges in both directions, moves
+0.3 ns after every edge, and before four edges moves away and back while a latch holds. The
+output stages are judged from their gate nets (CLK, CTP, CTN, SCP and SCN), because device
+currents cannot be probed on an extracted netlist (design review R13). DETFF_X1 has
+``layout = ""``, so ``signoff`` judges every row on the schematic. The rows at 0.6 V run at
+the typical corner only, with 12 ns phases.
+
+The figures below are from ``signoff run signoff/cadmux.toml`` on the schematic, all rows met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - Limit
+     - tt 1.2 V
+     - ss 1.08 V
+     - 0.6 V limit
+     - tt 0.6 V
+   * - Edges with Q wrong
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Stages fighting, in all (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Crowbar charge, worst phase (fC)
+     - 5
+     - 3.23
+     - 2.48
+     - 5
+     - 0.95
+   * - Supply current before each edge (uA)
+     - 1
+     - 0.20
+     - 0.12
+     - 1
+     - 0.006
+   * - Longest QB gap (ps)
+     - 200
+     - 86
+     - 125
+     - 1500
+     - 790
+   * - DCN or DCP moved while held (% of VDD)
+     - 25
+     - 7.9
+     - 7.4
+     - 25
+     - 18.2
+   * - Longest keeper wait (ps)
+     - 250
+     - 85
+     - 124
+     - 1000
+     - 680
+   * - Clock-to-Q, rising CLK (ps)
+     - 500
+     - 225
+     - 358
+     - 4000
+     - 2647
+   * - Clock-to-Q, falling CLK (ps)
+     - 500
+     - 232
+     - 364
+     - 4000
+     - 2612
+
+The crowbar figure counts the supply current while opposite stacks of the two stages may
+both conduct, a gate counting from a quarter of VDD past its off level. It includes the
+charging current of that moment, so it bounds the crowbar charge from above. It is the only
+row that sees the short-circuit current through the CLK-gated pair (MP10 and MN18) while CLK
+ramps, because at VDD/2 those two never conduct together.
+
+At 0.6 V the keeper wait (680 ps) is longer than the 0.3 ns after which D moves, so D moves
+while DCN or DCP is held by charge alone. Q stays right and the node moves 18% of VDD at
+worst. The hold time at 0.6 V is left to the characteriser, and the shmoo covers lower
+voltages.
+
+``tests/test_detff_bench.py`` runs the deck on ideal cells whose figures are known by hand.
+
+Clock-to-Q against an ideal handover
+------------------------------------
+
+``python -m cadmux.detff_study handover`` runs the bench on the schematic and on two copies.
+In the first, the two output stacks that a trigger enables (the upper N stack on CTP and the
+lower P stack on CTN) reach their rail through ideal switches, which feed the upper stack
+only while CLK is below VDD/2 and the lower stack only while it is above. A stack that a late
+trigger would leave on then lets go exactly at the edge, while the stacks gated by CLK and
+every drain on QB are left as they are. In the second copy, the CTP and CTN on those stacks
+are also replaced by an ideal inverse of CLK, so the stage that starts driving turns on at
+the edge too. Each copy must store every bit, which catches switches of the wrong sense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - Edge, Q
+     - Corner
+     - Schematic (ps)
+     - Ideal switches
+     - Ideal enables too
+     - Waits for
+   * - rise, Q rises
+     - tt / ss
+     - 118.9 / 189.0
+     - 0.0% / 0.0%
+     - 0.0% / 0.0%
+     - CLK
+   * - fall, Q falls
+     - tt / ss
+     - 147.2 / 230.6
+     - 0.0% / 0.0%
+     - +0.2% / +0.2%
+     - CLK
+   * - fall, Q rises
+     - tt / ss
+     - 231.5 / 364.3
+     - -3.0% / -2.7%
+     - +104% / +104%
+     - CTP (NOR)
+   * - rise, Q falls
+     - tt / ss
+     - 225.0 / 358.4
+     - -3.3% / -2.8%
+     - +58% / +62%
+     - CTN (NAND)
+
+The percentages are the schematic's clock-to-Q over the copy's, less one. Against the ideal
+switches the schematic is within 3.3% on every edge, inside the 5% bound, and never slower.
+On the two edges that wait for a trigger the copy is the slower one, by up to 7.6 ps. We
+have not traced that difference. Against ideal enables those two edges take 58% to 104%
+longer, which is the cost of switching the output stages without an inverted clock. It
+comes from the NOR's series P pull-up and the NAND's series N pull-down, and wider devices
+there are the first lever if clock-to-Q must come down.
+
+The comparison does not see a fight of the crossed-enable kind. On that variant
+(``python -m cadmux.detff_study handover --cell benches/detff_crossed_enables.cdl``) the
+schematic is again faster than its ideal-switch copy on the trigger edges, by 2.6% and 3.9%
+at tt and 2.8% and 3.5% at ss, because its early enables speed the edge up more than the
+fight slows it. The gate-net rows catch it instead. ``python -m cadmux.detff_study crossed``
+gives, at tt and ss:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Cell, tt
+     - Crossed, tt
+     - Cell, ss
+     - Crossed, ss
+   * - Stages fighting, in all (ps)
+     - 0
+     - 294.5
+     - 0
+     - 497.5
+   * - Crowbar charge, worst phase (fC)
+     - 3.23
+     - 10.53
+     - 2.48
+     - 8.39
+   * - Clock-to-Q, rising and falling CLK (ps)
+     - 225 / 232
+     - 189 / 177
+     - 358 / 364
+     - 299 / 277
+
+Minimum clock pulse width
+-------------------------
+
+Design review L1 found that a phase too short for the opening latch to finish its write
+loses the bit. ``python -m cadmux.detff_study pulse`` sets the latch that opens to 0 with a
+long pulse, puts D at 1, and applies one short high or low phase, whose width is taken
+between the 50% points of 20 ps ramps. Q must still be 1 3 ns after the phase closes. The
+width is bisected from 25 ps to 1000 ps to a 1 ps step in ten runs after the two ends, and a
+phase 30% shorter is run again and must lose the bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Narrowest high phase
+     - 30% shorter
+     - Narrowest low phase
+     - 30% shorter
+   * - tt 1.2 V 25 C
+     - 80 ps
+     - 56 ps, lost
+     - 74 ps
+     - 52 ps, lost
+   * - ss 1.08 V 125 C
+     - 130 ps
+     - 91 ps, lost
+     - 112 ps
+     - 78 ps, lost
+
+``tests/test_detff_study.py`` repeats the tt high phase at 78, 79, 80 and 81 ps, which store
+from 80 ps on. These widths go into Liberty as min_pulse_width with the characteriser.
+
+Width estimate
+--------------
+
+``cadmux/cells/detff.py`` lays the 40 devices out as one row of columns on the placer, N
+over P where the two share a gate net, with split gates where they do not (6 of the 22 gate
+columns) and two gates that have a half on one band only. Neighbouring stages share diffusion contacts, series devices whose middle nets
+are both uncontacted sit at the 310 nm gate pitch, and one empty column breaks the
+diffusions between the CTP gate and the output inverter. The trigger gates and the output
+inverter each end in a diffusion that no other stage shares, and a row has two ends, so one
+break is needed. ``python -m cadmux.cells.detff`` places the plan in 24 sites:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Sites
+     - Width (um)
+     - Area (um2)
+     - Against sg13g2_dfrbp_1
+   * - Column plan (no routing)
+     - 24
+     - 11.52
+     - 33.87
+     - 0.64
+   * - Library aim
+     - 22
+     - 10.56
+     - 31.6
+     - 0.6
+   * - Locked goal
+     - 37
+     - 17.76
+     - 52.62
+     - 1
+
+By hand, 4 gate-to-gate pitches of 310 nm, 36 gate-to-contact pitches of 255 nm and 330 nm
+of margin at each end make 11.08 um, which rounds up to 24 sites of 0.48 um
+(``tests/test_detff_plan.py``, which also holds the plan to the schematic's devices). The
+plan misses the aim by two sites before any routing, and leaves 13 sites of the goal for
+the Metal1 that the split gates and the feedback nets will need.

@@ -3,7 +3,8 @@
 Cadmux is a 7-track standard-cell library for IHP SG13G2 with 1.2 V sg13_lv devices, on
 a row height of 2.94 um. It is being built around a static single-phase clocked dual-edge
 flip-flop (SSPC DET-FF), which is to be measured after extraction beside the kit's own
-sg13g2_dfrbp_1. The flip-flop is not designed yet. Every cell is a KLayout PCell written in
+sg13g2_dfrbp_1. The flip-flop's topology is settled on its schematic (`doc/detff_topology.rst`)
+and it is not drawn yet. Every cell is a KLayout PCell written in
 Python. Its dimensions come from the kit's rule values (`tech/sg13g2_rules.toml`) and the
 row template (`tech/template.toml`), and its width in sites is set in its PCell. The cells
 so far are INV_X1, EINV_X1, TAP, FILL1 and FILL2 (`doc/cells.rst`).
@@ -17,7 +18,8 @@ On a fresh machine, two commands do all the set-up:
 
 `make` builds everything that exists so far, which is the GDS of each cell, the library's
 LEF and the extraction. `make test` runs pytest, the whole sign-off run of the library
-(`signoff run signoff/cadmux.toml`, whose drive bench is `benches/drive.sp`), and then the
+(`signoff run signoff/cadmux.toml`, whose benches are `benches/drive.sp` and the DETFF_X1
+topology bench `benches/detff_topology.sp`), and then the
 sweep (`signoff run signoff/sweep.toml`), printing the time of each step. Both create the
 Python environment in `.venv` on first use and install the package into it. The kit is
 read from `$PDK_ROOT/ihp-sg13g2`, and the row template is described in `doc/template.rst`.
@@ -38,6 +40,8 @@ Other targets are used while working on the library:
 | `make rules` | rewrites `tech/sg13g2_rules.toml` from the kit's documents (`python -m cadmux.rules`) |
 | `make sweep` | builds variant cells at the ends and the middle of every PCell parameter range, with their CDL and LEF, under `build/sweep/` |
 | `make sweep-config` | rewrites `signoff/sweep.toml`, the sign-off configuration of those variants, from the PCell ranges |
+| `make switch` | runs the switch-level floating-node and contention check (`python -m cadmux.checks.switch`) on every cell schematic with transistors |
+| `make detff-study` | reruns the DETFF_X1 topology study: its column plan, minimum CLK pulse widths, ideal-handover comparison and crossed-enable variant, with one ngspice process per run under `build/study/` |
 
 `signoff/pending` lists every item that is still open, one row each with its reason.
 CI (`.ci/run`) installs the Debian packages it needs, checks that the tools and the kit
@@ -48,7 +52,7 @@ are present, runs `make test` and prints the pending list at the end of every ru
 | Path | Holds |
 |---|---|
 | `tech/` | the rule table and the template values |
-| `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the rule reader and the template check |
+| `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the switch-level check, the DETFF_X1 study runs, the rule reader and the template check |
 | `cells/` | hand-written CDL schematics, one file per cell |
 | `views/` | committed generated views (the LEF so far) |
 | `benches/` | SPICE decks of the project's own benches |
