@@ -4,13 +4,12 @@ Each ideal cell in cases/detff is a wrapper around core.sp, whose nets move a se
 the CLK edge (lossless lines give the delays) and whose supply current is set by parameters.
 """
 
-import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "detff_topology.sp"
@@ -26,34 +25,11 @@ CROSSING_PS, GAP_PS = 1, 5
 
 
 def simulate(tmp_path, cell, deck=None):
-    title, body = (deck or DECK.read_text()).split("\n", 1)
-    path = tmp_path / "detff_topology.sp"
-    path.write_text(f"{title}\n.include {CASES / cell}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path), "OMP_NUM_THREADS": "1"})
-    return done.returncode, done.stdout + done.stderr
-
-
-def printed(log):
-    return dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log))
+    return decks.simulate(tmp_path, deck or DECK.read_text(), CASES / cell)
 
 
 def figures(code, log):
-    """The bench's figures. Any error, failed measure, or missing or unreadable figure raises."""
-    if code:
-        raise ValueError(f"ngspice exited with code {code}")
-    if bad := re.findall(r"(?mi)^.*\b(?:error|failed)\b.*$", log):
-        raise ValueError(f"ngspice reported: {bad[0].strip()}")
-    found = printed(log)
-    values = {}
-    for name in FIGURES:
-        if name not in found:
-            raise ValueError(f"{name} was not printed")
-        values[name] = float(found[name])
-        if not math.isfinite(values[name]):
-            raise ValueError(f"{name} is {found[name]}")
-    return values
+    return decks.figures(code, log, FIGURES)
 
 
 def test_ideal_cell_gives_its_hand_figures(tmp_path):
@@ -79,7 +55,7 @@ def test_ideal_cell_gives_its_hand_figures(tmp_path):
     """
     code, log = simulate(tmp_path, "ideal.sp")
     values = figures(code, log)
-    found = printed(log)
+    found = decks.printed(log)
 
     assert values["wrong"] == 0
     assert values["overlap_ps"] == 0
@@ -99,7 +75,7 @@ def test_output_stuck_low_is_wrong_and_fails(tmp_path):
     crosses VDD/2, so the clock-to-Q measures fail."""
     code, log = simulate(tmp_path, "stuck_low.sp")
 
-    assert float(printed(log)["wrong"]) == 5
+    assert float(decks.printed(log)["wrong"]) == 5
     assert re.search(r"(?m)^tcq_rise_ps\s*=\s*failed", log)
     with pytest.raises(ValueError, match="tcq"):
         figures(code, log)
@@ -134,7 +110,7 @@ def test_overlapping_stages_give_overlap_and_crowbar(tmp_path, cell, ctn_on, ctp
 
     # Per fight, the window's integral of the supply current carried in uA
     for edge, charge in charges.items():
-        assert float(printed(log)[f"crow{edge}"]) * 1e-6 / 1e-15 == pytest.approx(charge, rel=0.02), edge
+        assert float(decks.printed(log)[f"crow{edge}"]) * 1e-6 / 1e-15 == pytest.approx(charge, rel=0.02), edge
 
 
 @pytest.mark.parametrize("cell, leak_ua", [("leak_over.sp", 1.05), ("leak_under.sp", 0.95)])

@@ -1,12 +1,12 @@
 """Drive bench arithmetic against ideal switched resistors, and its failures."""
 
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "drive.sp"
@@ -19,30 +19,11 @@ INV_RISE, INV_FALL, EINV_RISE, EINV_FALL = 6, 4, 8, 5
 
 
 def simulate(tmp_path, cells, deck=None):
-    title, body = (deck or DECK.read_text()).split("\n", 1)
-    path = tmp_path / "drive.sp"
-    path.write_text(f"{title}\n.include {CASES / cells}\n{body}")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path), "OMP_NUM_THREADS": "1"})
-    return done.returncode, done.stdout + done.stderr
+    return decks.simulate(tmp_path, deck or DECK.read_text(), CASES / cells)
 
 
 def figures(code, log):
-    """The bench's figures. Any error, failed measure, or missing or unreadable figure raises."""
-    if code:
-        raise ValueError(f"ngspice exited with code {code}")
-    if bad := re.findall(r"(?mi)^.*\b(?:error|failed)\b.*$", log):
-        raise ValueError(f"ngspice reported: {bad[0].strip()}")
-    printed = dict(re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", log))
-    values = {}
-    for name in FIGURES:
-        if name not in printed:
-            raise ValueError(f"{name} was not printed")
-        values[name] = float(printed[name])
-        if not math.isfinite(values[name]):
-            raise ValueError(f"{name} is {printed[name]}")
-    return values
+    return decks.figures(code, log, FIGURES)
 
 
 def test_ideal_cells_give_their_resistance(tmp_path):
