@@ -83,6 +83,9 @@ def simulate(deck, cell, corner, folder, params=None):
     process, vdd, temp = corners()[corner]
 
     title, body = deck.split("\n", 1)
+    body, ends = re.subn(r"(?mi)^\.end\s*\Z", "", body)
+    if ends != 1:
+        raise StudyError("the deck does not close with .end, so settings after it would be lost")
     settings = {"vdd": vdd} | (params or {})
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cell.sp").write_text(cell)
@@ -90,7 +93,7 @@ def simulate(deck, cell, corner, folder, params=None):
              f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{process}",
              f".temp {temp}",
              ".include cell.sp",
-             body.replace("\n.end\n", "\n"),
+             body.rstrip(),
              *(f".param {name}={value}" for name, value in settings.items()),
              ".end", ""]
     (folder / "run.sp").write_text("\n".join(lines))
@@ -128,6 +131,8 @@ def bisect(stores, narrowest=NARROWEST, widest=WIDEST, step=STEP):
             high = middle
         else:
             low = middle
+    if high - low > step:
+        raise StudyError(f"the search ended between {low:g} and {high:g} ps, not within {step:g} ps")
     return high
 
 

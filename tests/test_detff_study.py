@@ -127,3 +127,16 @@ def test_crossed_enables_fight_where_the_cell_does_not(tmp_path):
     assert variant["wrong"] == cell["wrong"] == 0
     assert variant["overlap_ps"] > 100 and cell["overlap_ps"] == 0
     assert variant["crowbar_fc"] > 5 > cell["crowbar_fc"]
+
+
+def test_deck_without_end_is_refused(tmp_path):
+    deck = study.PULSE.read_text().replace(".end", "* no end")
+    with pytest.raises(StudyError, match="does not close with .end"):
+        study.simulate(deck, "", "tt", tmp_path)
+
+
+def test_bisect_refuses_ends_off_its_grid():
+    """With the wide end half a step off the grid the middle never moves, so no width is found."""
+    stores, _ = counted(26)
+    with pytest.raises(StudyError, match="between 25 and 26.5 ps, not within 1 ps"):
+        study.bisect(stores, narrowest=25, widest=26.5)
