@@ -318,7 +318,7 @@ The figures below are from ``signoff run signoff/cadmux.toml`` on the schematic,
      - 2.48
      - 5
      - 0.95
-   * - Supply current before each edge (uA)
+   * - Supply current from 3 ns after each edge, 11 ns at 0.6 V (uA)
      - 1
      - 0.20
      - 0.12
