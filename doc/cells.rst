@@ -10,6 +10,7 @@ Cell       Sites  Function                                                    Pi
 =========  =====  ==========================================================  ================
 INV_X1     3      Y = !A                                                      A, Y
 EINV_X1    6      Y = !A while EN_N = 0, else high impedance                  A, EN_N, Y
+MUX2_X1    10     Y = S ? A1 : A0                                             A0, A1, S, Y
 TAP        3      ties NWell to VDD and the substrate to VSS                  VDD, VSS only
 FILL1      1      rails and wells only                                        VDD, VSS only
 FILL2      2      rails and wells only                                        VDD, VSS only
@@ -18,7 +19,7 @@ FILL2      2      rails and wells only                                        VD
 Column placer
 -------------
 
-INV_X1 and EINV_X1 are drawn by the column placer (``cadmux/cells/placer.py``), and TAP and
+INV_X1, EINV_X1 and MUX2_X1 are drawn by the column placer (``cadmux/cells/placer.py``), and TAP and
 the fillers by its frame. A cell lists its columns from left to right. A column is either a
 diffusion contact, with its N net and its P net (a missing net means no diffusion there), or a
 gate, which is one line on one net, a split gate with separate N and P nets, or a half gate
@@ -27,7 +28,9 @@ a contact sits at the contacted pitch. The placer checks that every gate half ha
 contacts of its band on both sides, then shifts the row once, either against a side margin or
 so that a named column falls on a Metal2 track, and draws Activ, the gate lines and the
 contacts. Contacts on VSS and VDD get their rail straps. A contact can be placed low, in the
-middle or high in its band, which frees Metal1 room beside the gate contacts.
+middle or high in its band, which frees Metal1 room beside the gate contacts, or left out of
+one band, where the diffusion then runs on under the column as a stack's inner node. A gate
+column with no net is a diffusion break (Act.b between the two contacts).
 
 After placement a cell wires by anchor. Gate contacts are placed beside a gate (or out along
 a poly strip to a track), gate lines are extended or bridged in poly, Metal1 is drawn by net,
@@ -75,6 +78,46 @@ cell. With the Y contacts pushed towards the middle of their bands, only one Met
 crosses Y, on track 6 above its P contact, and it carries EN_N to the second P finger. A sits
 on the right of Y, in the room that the single N stack leaves below the second P finger.
 
+MUX2_X1
+-------
+
+MUX2_X1 is a select inverter, two tri-state legs into the inner node Z, and an output inverter
+of INV_X1's sizes, so Y is driven like INV_X1's output. The leg of A0 is enabled while S = 0
+and the leg of A1 while S = 1. The legs sit between two diffusion breaks, the output inverter
+on their left and the select inverter on their right, and every N device is 0.42 um and every
+P device 0.74 um.
+
+In a 7-track row we found no Metal1 wiring for the usual arrangement of two legs about a
+shared Z contact. Each leg's enable gate is split (SN and S in one leg, S and SN in the other), so S and
+SN must both cross the Z strap to reach the far leg, and only tracks 1 and 6 pass it. We keep
+every gate whole instead. From left to right the gates are A0, SN, A1 and S. The N band pairs
+them as the legs' N stacks (A0 with SN, A1 with S) and the P band as the P stacks of A1 (with
+SN) and of A0 (with S). The P stack of A0 is then split between the two ends of the legs, and
+its inner node p0 is joined in Metal1, on track 6 over Z's P contact and on track 5 under the
+VDD contact. The inner nodes n1, n2 and p1 are left uncontacted.
+
+==========  ==========================================  ==========
+Device      Net (drain, gate, source)                   W (um)
+==========  ==========================================  ==========
+MN0, MP0    SN, S, VSS and VDD                          0.42, 0.74
+MN1, MN2    n1 and Z, A0 and SN, VSS and n1             0.42
+MP1, MP2    p0 and Z, S and A0, VDD and p0              0.74
+MN3, MN4    Z and n2, A1 and S, n2 and VSS              0.42
+MP3, MP4    Z and p1, SN and A1, p1 and VDD             0.74
+MN5, MP5    Y, Z, VSS and VDD                           0.42, 0.74
+==========  ==========================================  ==========
+
+Z turns from its P contact to its N contact on track 3 one column further right, and the
+signals cross it on poly (S, joined to the select gate just above the N diffusion) or on
+track 4 (Z itself to the output gate, and SN to the select inverter's drains). While S
+switches with A0 = A1, neither leg drives Z for about one select-inverter delay, and Z keeps
+its charge. The switch-level check reports these two gaps, and they are accepted against the
+select-glitch row of the drive bench.
+
+The cell is 10 sites (14.11 um2). That meets its area goal (sg13g2_mux2_1, 18.144 um2) but
+not the library's aim of 0.75 times it (13.6 um2, 9 sites). The columns need 4.74 um with
+their margins, and the two diffusion breaks take 1.02 um of it.
+
 Drive
 -----
 
@@ -97,12 +140,13 @@ The balance row holds at tt only, where the N width was chosen.
 Parameters
 ----------
 
-The parameters are device widths in um. In EINV_X1, wn and wp set every N and every P device,
-the enable inverter included. The lower end of every range is one diffusion contact, Cnt.a
+The parameters are device widths in um. In EINV_X1 and MUX2_X1, wn and wp set every N and
+every P device, the inverters included. The lower end of every range is one diffusion contact, Cnt.a
 with Cnt.c on both sides, except for wp in EINV_X1. There the supply's P contact must keep
 M1.b above EN_N's contact on track 4. The upper end is the template's widest device (see the
 device limits in ``doc/template.rst``), except for wn in EINV_X1, which stops at Gat.b below
-EN_N's contact.
+EN_N's contact. The lower end of wp in MUX2_X1 is set by p0 on track 5, which must keep M1.b
+below the VDD contact that sits high in the P band.
 
 =========  =========  =======  ============
 Cell       Parameter  Default  Range
@@ -111,6 +155,8 @@ INV_X1     wn         0.42     0.30 to 0.77
 INV_X1     wp         0.74     0.30 to 0.74
 EINV_X1    wn         0.70     0.30 to 0.71
 EINV_X1    wp         0.74     0.32 to 0.74
+MUX2_X1    wn         0.42     0.30 to 0.77
+MUX2_X1    wp         0.74     0.69 to 0.74
 =========  =========  =======  ============
 
 A value outside its range, an unknown parameter or a value that is not a number is refused
@@ -137,4 +183,8 @@ INV_X1     Y      4         2/2, 2/3, 2/4, 2/5
 EINV_X1    A      3         4/1, 4/2, 5/1
 EINV_X1    EN_N   3         2/4, 3/6, 4/4
 EINV_X1    Y      3         3/2, 3/3, 3/4
+MUX2_X1    A0     2         1/3, 2/3
+MUX2_X1    A1     2         6/3, 7/3
+MUX2_X1    S      2         6/2, 7/2
+MUX2_X1    Y      4         0/2, 0/3, 0/4, 0/5
 =========  =====  ========  ==============================

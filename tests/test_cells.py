@@ -128,7 +128,7 @@ def test_pins_land_on_the_track_grid(built, name):
         assert covers(layout, "Metal1.pin", um_box(layout, x - 0.01, y - 0.01, x + 0.01, y + 0.01)), label
 
 
-@pytest.mark.parametrize("name, widths", [("INV_X1", [0.42, 0.74]), ("EINV_X1", [0.70, 0.74])])
+@pytest.mark.parametrize("name, widths", [("INV_X1", [0.42, 0.74]), ("EINV_X1", [0.70, 0.74]), ("MUX2_X1", [0.42, 0.74])])
 def test_default_device_widths(built, name, widths):
     activ = region(built[name], "Activ")
     dbu = built[name].dbu
@@ -136,7 +136,8 @@ def test_default_device_widths(built, name, widths):
     assert heights == widths
 
 
-@pytest.mark.parametrize("name, sites", [("INV_X1", 3), ("EINV_X1", 6), ("TAP", 3), ("FILL1", 1), ("FILL2", 2)])
+@pytest.mark.parametrize("name, sites", [("INV_X1", 3), ("EINV_X1", 6), ("MUX2_X1", 10), ("TAP", 3), ("FILL1", 1),
+                                         ("FILL2", 2)])
 def test_sites(built, name, sites):
     assert round(width_of(built[name]) / SITE) == sites
 
@@ -181,7 +182,7 @@ def test_range_ends_build(tmp_path, name, key, low, high):
         assert not layout.top_cell().is_empty()
 
 
-@pytest.mark.parametrize("name", ["INV_X1", "EINV_X1"])
+@pytest.mark.parametrize("name", ["INV_X1", "EINV_X1", "MUX2_X1"])
 @pytest.mark.parametrize("end", [0, 1], ids=["all lowest", "all highest"])
 def test_every_parameter_at_one_end_builds(tmp_path, name, end):
     params = {key: bounds[end] for key, bounds in CELLS[name].ranges(dims()).items()}

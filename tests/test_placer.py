@@ -173,6 +173,30 @@ def test_separate_islands_need_no_gate_between():
     assert n_boxes == [(row.x["S"] - D.cont_end, D.n_bottom, row.x["D"] + D.cont_end, D.n_bottom + 420)]
 
 
+def test_bare_band_runs_the_diffusion_without_a_contact():
+    row = new_row(sites=4)
+    row.place([Contact("S", n="VSS", p="VDD"), Gate("G", net="A"), Contact("M", n="m", p="Y", n_at="bare"),
+               Gate("H", net="B"), Contact("D", n="Y", p="Y")], align="left")
+    n_boxes = [box for box in row.canvas.boxes["Activ"] if box[1] == D.n_bottom]
+    assert n_boxes == [(row.x["S"] - D.cont_end, D.n_bottom, row.x["D"] + D.cont_end, D.n_bottom + 420)]
+    n_contacts = [box for box in row.canvas.boxes["Cont"] if box[3] <= D.n_bottom + 420]
+    assert sorted((box[0] + box[2]) // 2 for box in n_contacts) == [row.x["S"], row.x["D"]]
+    row.contact_box("M", "p")
+    with pytest.raises(LayoutError, match=exactly("column M has no N contact")):
+        row.contact_box("M", "n")
+
+
+@pytest.mark.parametrize("middle, message", [
+    (Contact("M", n="m", p="p", n_at="bare", p_at="bare"), "contact M contacts neither band"),
+    (Contact("M", n="m", p="Y", p_at="side"), "contact M: p_at = 'side' is not low, middle, high or bare"),
+])
+def test_bad_contact_places_are_refused(middle, message):
+    columns = [Contact("S", n="VSS", p="VDD"), Gate("G", net="A"), middle, Gate("H", net="B"),
+               Contact("D", n="Y", p="Y")]
+    with pytest.raises(LayoutError, match=exactly(message)):
+        new_row(sites=4).place(columns, align="left")
+
+
 @pytest.mark.parametrize("wn, message", [
     (D.least_device - 5, "wn = 0.295 um holds no diffusion contact (least 0.30 um)"),
     (D.n_top - D.n_bottom + 5, "wn = 0.775 um does not fit below 1.04 um"),
@@ -228,8 +252,7 @@ def draw(name, widths):
     canvas.finish()
 
 
-RANGES = [(name, key, low, high) for name in ("INV_X1", "EINV_X1")
-          for key, (low, high) in CELLS[name].ranges(D).items()]
+RANGES = [(name, key, low, high) for name, cell in CELLS.items() for key, (low, high) in cell.ranges(D).items()]
 
 
 @pytest.mark.parametrize("name, key, low, high", RANGES, ids=[f"{r[0]} {r[1]}" for r in RANGES])

@@ -117,6 +117,90 @@ def draw_einv(row, d):
     row.pin("A", 4, 2)
 
 
+def draw_mux2(row, d):
+    """Output inverter, the two tri-state legs, then the select inverter, with a diffusion break
+    on either side of the legs.
+
+    The legs' gates are whole: A0, SN, A1 and S from left to right. The N stacks pair (A0, SN)
+    and (A1, S) and the P stacks pair (SN, A1) and (S, A0), so the P stack of A0 has its inner
+    node p0 at both ends of the legs, joined in Metal1 on track 6 over Z's P contact and on
+    track 5 under the VDD contact. Z turns from its P contact at c1 to its N contact at c2 on
+    track 3, and every signal crosses it on poly or on track 4.
+    """
+    columns = inverter("VSS", "VDD", "Z", "Y")[::-1]
+    columns += [Gate("break_left"),
+                Contact("c0", n="VSS", p="p0", n_at="low", p_at="high"),
+                Gate("A0_gate", net="A0"),
+                Contact("c1", n="n1", p="Z", n_at="bare", p_at="low"),
+                Gate("SN_gate", net="SN"),
+                Contact("c2", n="Z", p="p1", n_at="high", p_at="bare"),
+                Gate("A1_gate", net="A1"),
+                Contact("c3", n="n2", p="VDD", n_at="bare", p_at="high"),
+                Gate("S_gate", net="S"),
+                Contact("c4", n="VSS", p="p0", n_at="low", p_at="middle"),
+                Gate("break_right")]
+    columns += inverter("VSS", "VDD", "S", "SN")
+    columns[-3:] = [Contact("select_supply", n="VSS", p="VDD", n_at="low", p_at="high"),
+                    Gate("select_gate", net="S"), Contact("SN", n="SN", p="SN")]
+    row.place(columns, align="left")
+    half_wire = d.metal1_width // 2
+    y2, y3, y4, y5, y6 = (d.track_y(k) for k in (2, 3, 4, 5, 6))
+    low = row.above("n") + d.poly_pad // 2
+
+    # Y: drain strap, widened over the first Metal2 track
+    row.strap("Y")
+    row.metal("Y", *span_box([row.landing_box(0, track, upright=True) for track in (2, 3, 4, 5)]))
+    row.pin("Y", 0, 3)
+
+    # Z: down from its P contact at c1, along track 3 and down to its N contact at c2, and from
+    # c1 along track 4 to the output inverter's gate, whose contact sits on the second Metal2 track
+    x1, x2 = row.x["c1"], row.x["c2"]
+    top = row.contact_box("c1", "p")[3]
+    row.metal("Z", x1 - half_wire, y3 - half_wire, x1 + half_wire, top)
+    row.metal("Z", x1 - half_wire, y3 - half_wire, x2 + half_wire, y3 + half_wire)
+    row.metal("Z", x2 - half_wire, row.contact_box("c2", "n")[1], x2 + half_wire, y3 + half_wire)
+    gate = row.gate_contact("Z_gate", y4, side=+1, x=d.metal2_x(1), upright=False)
+    row.metal("Z", gate[0], y4 - half_wire, x1 + half_wire, y4 + half_wire)
+
+    # p0: track 6 over Z's P contact, down at c2 where the P diffusion has no contact, track 5
+    # under the VDD contact at c3
+    x0, x4 = row.x["c0"], row.x["c4"]
+    row.metal("p0", x0 - half_wire, row.contact_box("c0", "p")[1], x0 + half_wire, y6 + half_wire)
+    row.metal("p0", x0 - half_wire, y6 - half_wire, x2 + half_wire, y6 + half_wire)
+    row.metal("p0", x2 - half_wire, y5 - half_wire, x2 + half_wire, y6 + half_wire)
+    row.metal("p0", x2 - half_wire, y5 - half_wire, x4 + half_wire, y5 + half_wire)
+    row.metal("p0", x4 - half_wire, y5 - half_wire, x4 + half_wire, row.contact_box("c4", "p")[3])
+
+    # A0: contact left of its gate on track 3, out to two landings on the left
+    contact = row.gate_contact("A0_gate", y3, side=-1)
+    first = row.landing_box(1, 3, upright=True)
+    row.metal("A0", first[0], y3 - d.via_short // 2, contact[2], y3 + d.via_short // 2)
+    row.metal("A0", *first)
+    row.pin("A0", 2, 3)
+
+    # SN: contact right of its gate on track 4, along track 4 to the select inverter's drains
+    contact = row.gate_contact("SN_gate", y4, side=+1)
+    strap = row.strap("SN")
+    row.metal("SN", contact[0], y4 - half_wire, strap[2], y4 + half_wire)
+
+    # A1: contact right of its gate on track 3, along track 3 to two landings
+    contact = row.gate_contact("A1_gate", y3, side=+1)
+    row.metal("A1", contact[0], y3 - half_wire, row.landing_box(7, 3, upright=False)[2], y3 + half_wire)
+    for k in (6, 7):
+        row.landing("A1", k, 3, upright=False)
+    row.pin("A1", 6, 3)
+
+    # S: the legs' S gate and the select inverter's gate joined in poly just above the N
+    # diffusion, one contact on the select gate, landings on track 2
+    row.bridge("S_gate", "select_gate", row.above("n"))
+    contact = row.gate_contact("select_gate", max(low, y2), side=-1)
+    row.metal("S", row.landing_box(6, 2, upright=False)[0], y2 - half_wire, contact[2], y2 + half_wire)
+    row.metal("S", contact[0], y2 - half_wire, contact[2], contact[3])
+    for k in (6, 7):
+        row.landing("S", k, 2, upright=False)
+    row.pin("S", 7, 2)
+
+
 def draw_tap(row, d):
     """Ties in the middle of the cell, so that pSD keeps its width round the NWell tie's opening."""
     canvas = row.canvas
@@ -247,6 +331,24 @@ class Einv(_Cell):
         draw_einv(row, d)
 
 
+class Mux2(_Cell):
+    title = "MUX2_X1"
+    sites = 10
+    defaults = {"wn": 0.42, "wp": 0.74}
+
+    @classmethod
+    def ranges(cls, d):
+        """p0 runs on track 5 under the VDD contact at c3, which sits high in the P band, so the
+        P diffusion must reach high enough for that contact's Metal1 to keep M1.b above it."""
+        ranges = _device_ranges(d)
+        p_top = d.track_y(5) + d.metal1_width // 2 + d.metal1_space + d.cont // 2 + d.cont_end
+        ranges["wp"] = (um(p_top - d.p_bottom), ranges["wp"][1])
+        return ranges
+
+    def draw_row(self, row, d):
+        draw_mux2(row, d)
+
+
 class Tap(_Cell):
     title = "TAP"
     lef_class = "CORE WELLTAP"
@@ -273,7 +375,7 @@ class Fill2(Fill1):
 
 
 # The library's cells, in the order of every listing
-CELLS = {cell.title: cell for cell in (Inv, Einv, Tap, Fill1, Fill2)}
+CELLS = {cell.title: cell for cell in (Inv, Einv, Mux2, Tap, Fill1, Fill2)}
 
 
 class Cadmux7T(db.Library):

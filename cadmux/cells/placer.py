@@ -21,7 +21,9 @@ class Contact:
     """A diffusion contact column; a band without a net has no diffusion here.
 
     `n_at` and `p_at` place the contact in its band (low, middle or high), which frees Metal1
-    room above or below it. A contact on VSS (N) or VDD (P) is strapped to its rail.
+    room above or below it, or leave the band "bare": the diffusion runs on under the column
+    with no contact, as the inner node of a stack whose other band needs a contact there. A
+    contact on VSS (N) or VDD (P) is strapped to its rail.
     """
 
     name: str
@@ -29,6 +31,10 @@ class Contact:
     p: str | None = None
     n_at: str = "middle"
     p_at: str = "middle"
+
+    def contacted(self):
+        """Bands with a contact."""
+        return [band for band in ("n", "p") if getattr(self, band) is not None and getattr(self, f"{band}_at") != "bare"]
 
 
 @dataclass(frozen=True)
@@ -89,6 +95,8 @@ class Row:
         offsets = {}
         position = 0
         for previous, column in zip([None] + columns[:-1], columns):
+            if isinstance(column, Contact) and not column.contacted():
+                raise LayoutError(f"contact {column.name} contacts neither band")
             if column.name in offsets:
                 raise LayoutError(f"column {column.name} is listed twice")
             if previous is not None:
@@ -214,7 +222,7 @@ class Row:
         if at == "middle":
             middle = (low + high) // 2
             return middle - middle % GRID_NM
-        raise LayoutError(f"contact {column.name}: {band}_at = {at!r} is not low, middle or high")
+        raise LayoutError(f"contact {column.name}: {band}_at = {at!r} is not low, middle, high or bare")
 
     def _draw_contact(self, column):
         d = self.d
@@ -222,7 +230,7 @@ class Row:
         half = d.cont // 2
         for band in ("n", "p"):
             net = getattr(column, band)
-            if net is None:
+            if band not in column.contacted():
                 continue
             y = self._contact_y(column, band)
             self.canvas.box("Cont", x - half, y - half, x + half, y + half)
