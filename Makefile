@@ -69,6 +69,7 @@ switch: venv
 	$(PY) -m cadmux.checks.switch cells/INV_X1.cdl
 	$(PY) -m cadmux.checks.switch cells/EINV_X1.cdl --three-state Y
 	$(PY) -m cadmux.checks.switch cells/DETFF_X1.cdl --accept cadmux/checks/gaps.toml
+	$(PY) -m cadmux.checks.switch cells/MUX2_X1.cdl --accept cadmux/checks/gaps.toml
 
 pytest: venv
 	@$(PYTEST)

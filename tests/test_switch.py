@@ -19,6 +19,7 @@ NO_TRANSISTORS = {"TAP", "FILL1", "FILL2"}
 CELL_OPTIONS = {
     "EINV_X1": {"three_state": ["Y"]},
     "DETFF_X1": {"accept": tech.ROOT / "cadmux" / "checks" / "gaps.toml"},
+    "MUX2_X1": {"accept": tech.ROOT / "cadmux" / "checks" / "gaps.toml"},
 }
 
 
