@@ -124,8 +124,9 @@ Drive
 Drive resistance is the delay into 20 fF less the delay into 10 fF, over 10 fF, with a
 0.1 ns input ramp, on the output edge named. The figures below come from the drive bench
 (``benches/drive.sp``) in ``signoff run signoff/cadmux.toml`` on the extracted netlists of
-the layouts that ``make gds`` builds at this revision. The spec rows bound both EINV_X1
-ratios at 1.3 at tt and ss, and INV_X1's balance between 0.85 and 1.15 at tt.
+the layouts that ``make gds`` builds at this revision. The spec rows bound the EINV_X1 and
+MUX2_X1 ratios at 1.3 at tt and ss, and INV_X1's balance between 0.85 and 1.15 at tt.
+MUX2_X1 is measured from A0 to Y with S and A1 low.
 
 ======  ==========  ==========  ===========  ===========  ==========  ==========  =======
 Corner  INV rise    INV fall    EINV rise    EINV fall    Rise        Fall        INV
@@ -135,7 +136,18 @@ tt      4.17        4.02        4.37         4.41         1.049       1.097     
 ss      6.52        6.79        6.88         7.31         1.056       1.076       0.959
 ======  ==========  ==========  ===========  ===========  ==========  ==========  =======
 
-The balance row holds at tt only, where the N width was chosen.
+======  ==========  ==========  ==========  ==========  ==========
+Corner  MUX rise    MUX fall    Rise        Fall        Select
+        (kOhm)      (kOhm)      ratio       ratio       glitch (%)
+======  ==========  ==========  ==========  ==========  ==========
+tt      4.21        4.16        1.009       1.036       0.28
+ss      6.58        6.98        1.010       1.027       0.30
+======  ==========  ==========  ==========  ==========  ==========
+
+The balance row holds at tt only, where the N width was chosen. The select glitch is the
+furthest that Y moves from its rail, in percent of VDD, while S rises or falls once with
+A0 = A1 at either level and Y drives 10 fF. Its row bounds it at 10%, and what shows on Y
+at this revision is mostly coupling from S.
 
 Parameters
 ----------

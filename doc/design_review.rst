@@ -190,9 +190,9 @@ own short ngspice and ``signoff`` runs, and none of those runs was repeated for 
      - High
      - EINV_X1 takes 6 sites, with its P stack in two fingers and its N stack at 0.70 um.
      - The ``[[spec]]`` rows ``einv_rise_ratio`` and ``einv_fall_ratio`` of the drive bench
-       (``benches/drive.sp``), at tt and ss on the extracted netlists. MUX2_X1's rows wait for
-       MUX2_X1 and are listed as ``release1:bench:drive_mux2``.
-     - Fixed for INV_X1 and EINV_X1
+       (``benches/drive.sp``), at tt and ss on the extracted netlists, and ``mux_rise_ratio``
+       and ``mux_fall_ratio`` of the same bench for MUX2_X1.
+     - Fixed
    * - R13
      - A device current probe works on the schematic and fails on the extracted netlist,
        whose devices are renamed. Four extracted INV_X1 are 6.4% slower than their
