@@ -7,7 +7,8 @@ sg13g2_dfrbp_1. The flip-flop's topology is settled on its schematic (`doc/detff
 and it is not drawn yet. Every cell is a KLayout PCell written in
 Python. Its dimensions come from the kit's rule values (`tech/sg13g2_rules.toml`) and the
 row template (`tech/template.toml`), and its width in sites is set in its PCell. The cells
-so far are INV_X1, EINV_X1, TAP, FILL1 and FILL2 (`doc/cells.rst`).
+so far are INV_X1, EINV_X1, MUX2_X1, TAP, FILL1 and FILL2 (`doc/cells.rst`), with hand-written
+Verilog models in `views/verilog/cadmux7t.v`.
 
 ## Set-up and use
 
@@ -19,7 +20,8 @@ On a fresh machine, two commands do all the set-up:
 `make` builds everything that exists so far, which is the GDS of each cell, the library's
 LEF and the extraction. `make test` runs pytest, the whole sign-off run of the library
 (`signoff run signoff/cadmux.toml`, whose benches are `benches/drive.sp` and the DETFF_X1
-topology bench `benches/detff_topology.sp`), and then the
+topology bench `benches/detff_topology.sp`, and whose fault run plants
+`tests/faults/mux2_swap.patch` in a copy and expects the logic check to catch it), and then the
 sweep (`signoff run signoff/sweep.toml`), printing the time of each step. Both create the
 Python environment in `.venv` on first use and install the package into it. The kit is
 read from `$PDK_ROOT/ihp-sg13g2`, and the row template is described in `doc/template.rst`.
@@ -54,9 +56,9 @@ are present, runs `make test` and prints the pending list at the end of every ru
 | `tech/` | the rule table and the template values |
 | `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the switch-level check, the DETFF_X1 study runs, the rule reader and the template check |
 | `cells/` | hand-written CDL schematics, one file per cell |
-| `views/` | committed generated views (the LEF so far) |
+| `views/` | committed views: the generated LEF and the hand-written Verilog models |
 | `benches/` | SPICE decks of the project's own benches |
 | `signoff/` | the sign-off configurations of the library and the sweep, the locked limits and the pending list |
 | `doc/` | the project's documents |
-| `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
+| `tests/` | pytest tests, with the inputs they use in `tests/cases/` and planted-fault patches in `tests/faults/` |
 | `build/` | everything built, never committed |
