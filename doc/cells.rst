@@ -37,8 +37,9 @@ a poly strip to a track), gate lines are extended or bridged in poly, Metal1 is 
 and pins are Via1 pads on track crossings. All coordinates are whole nanometres on the 5 nm
 grid. Every Metal1 box is checked when it is drawn against the Metal1 of every other net for
 M1.b, and at the end each net must be one piece with no notch under M1.b. Sub-blocks are lists
-of columns that a cell joins together: the inverter column, and the tri-state leg and its
-second P finger, which MUX2_X1 and the DET-FF will reuse.
+of columns that a cell joins together: the inverter column, which MUX2_X1 uses twice, and
+the tri-state leg and its second P finger. MUX2_X1 lays out its two legs in a column order of
+its own (see below).
 
 INV_X1
 ------
@@ -107,9 +108,10 @@ MP3, MP4    Z and p1, SN and A1, p1 and VDD             0.74
 MN5, MP5    Y, Z, VSS and VDD                           0.42, 0.74
 ==========  ==========================================  ==========
 
-Z turns from its P contact to its N contact on track 3 one column further right, and the
-signals cross it on poly (S, joined to the select gate just above the N diffusion) or on
-track 4 (Z itself to the output gate, and SN to the select inverter's drains). While S
+Z turns from its P contact to its N contact on track 3 one column further right. A0 and the
+output inverter are wired on its left, SN, A1 and S on its right, and only p0 passes it. Z
+reaches the output gate on track 4, SN reaches the select inverter's drains on track 4, and
+the legs' S gate is joined to the select gate in poly just above the N diffusion. While S
 switches with A0 = A1, neither leg drives Z for about one select-inverter delay, and Z keeps
 its charge. The switch-level check reports these two gaps, and they are accepted against the
 select-glitch row of the drive bench.

@@ -125,7 +125,7 @@ def draw_mux2(row, d):
     and (A1, S) and the P stacks pair (SN, A1) and (S, A0), so the P stack of A0 has its inner
     node p0 at both ends of the legs, joined in Metal1 on track 6 over Z's P contact and on
     track 5 under the VDD contact. Z turns from its P contact at c1 to its N contact at c2 on
-    track 3, and every signal crosses it on poly or on track 4.
+    track 3, so A0 and the output inverter are wired on its left and SN, A1 and S on its right.
     """
     columns = inverter("VSS", "VDD", "Z", "Y")[::-1]
     columns += [Gate("break_left"),
@@ -138,10 +138,10 @@ def draw_mux2(row, d):
                 Contact("c3", n="n2", p="VDD", n_at="bare", p_at="high"),
                 Gate("S_gate", net="S"),
                 Contact("c4", n="VSS", p="p0", n_at="low", p_at="middle"),
-                Gate("break_right")]
-    columns += inverter("VSS", "VDD", "S", "SN")
-    columns[-3:] = [Contact("select_supply", n="VSS", p="VDD", n_at="low", p_at="high"),
-                    Gate("select_gate", net="S"), Contact("SN", n="SN", p="SN")]
+                Gate("break_right"),
+                Contact("select_supply", n="VSS", p="VDD", n_at="low", p_at="high"),
+                Gate("select_gate", net="S"),
+                Contact("SN", n="SN", p="SN")]
     row.place(columns, align="left")
     half_wire = d.metal1_width // 2
     y2, y3, y4, y5, y6 = (d.track_y(k) for k in (2, 3, 4, 5, 6))
