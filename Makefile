@@ -21,9 +21,9 @@ PYTEST = $(PY) -m pytest -q || (status=$$?; \
 timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
   echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract rules sweep sweep-config detff-study switch test pytest signoff clean
+.PHONY: all venv gds lef extract rules sweep sweep-config detff-study switch block block-runs test pytest signoff clean
 
-all: gds extract
+all: gds extract block
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -71,6 +71,45 @@ switch: venv
 	$(PY) -m cadmux.checks.switch cells/DETFF_X1.cdl --accept cadmux/checks/gaps.toml
 	$(PY) -m cadmux.checks.switch cells/MUX2_X1.cdl --accept cadmux/checks/gaps.toml
 
+# Routed block and two empty cores, each in its own run folder under build/block
+KIT := $(PDK_ROOT)/$(PDK)
+TECH_LEF := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP := $(KIT)/libs.tech/klayout/tech/sg13g2.map
+BLOCK_THREADS ?= 1
+BLOCK_SEED ?= 1
+BLOCK_RUNS := row_block empty_36 empty_80
+
+row_block_SETTINGS := NETLIST=block/row_block.v CORE_WIDTH=40 UTILISATION=65
+empty_36_SETTINGS := CORE_WIDTH=36 ROWS=8
+empty_80_SETTINGS := CORE_WIDTH=80 ROWS=8
+row_block_CELLS := INV_X1 EINV_X1 MUX2_X1 TAP FILL1 FILL2
+empty_36_CELLS := TAP FILL1 FILL2
+empty_80_CELLS := TAP FILL1 FILL2
+empty_36_TIES := --empty
+empty_80_TIES := --empty
+row_block_LANDINGS := build/block/row_block/landings.txt
+
+# OpenROAD's CPU time goes into the log, so the flow's cost is read in core-minutes
+block-run-%:
+	@rm -rf build/block/$*; mkdir -p build/block/$*
+	@set -o pipefail; export BLOCK=$* RUN_DIR=build/block/$* THREADS=$(BLOCK_THREADS) \
+	  SEED=$(BLOCK_SEED) TECH_LEF=$(TECH_LEF) CELL_LEF=views/lef/cadmux7t.lef $($*_SETTINGS); \
+	  TIMEFORMAT="flow cpu: %U s user, %S s system, %R s wall"; \
+	  { time openroad -no_init -exit block/flow.tcl; } > build/block/$*/flow.log 2>&1 \
+	  || { tail -20 build/block/$*/flow.log; echo "block $*: the flow failed, see build/block/$*/flow.log" >&2; exit 1; }
+	@grep -E "^(flow|#stdCell|\[INFO DRT-0199\])" build/block/$*/flow.log
+	$(PY) block/merge_gds.py build/block/$*/final.def --top $* --map $(LAYER_MAP) \
+	  --lef $(TECH_LEF) --lef views/lef/cadmux7t.lef $(foreach cell,$($*_CELLS),--gds build/gds/$(cell).gds) \
+	  --out build/block/$*/final.gds
+	set -o pipefail; $(PY) -m cadmux.ties build/block/$*/final.def --lef views/lef/cadmux7t.lef --gds-dir build/gds \
+	  $($*_TIES) | tee build/block/$*/ties.txt
+	$(if $($*_LANDINGS),set -o pipefail; $(PY) -m cadmux.landings build/block/$*/final.gds --top $* | tee $($*_LANDINGS))
+
+block-runs: $(addprefix block-run-,$(BLOCK_RUNS))
+
+block: gds
+	@$(MAKE) --no-print-directory block-runs
+
 pytest: venv
 	@$(PYTEST)
 
@@ -81,8 +120,10 @@ signoff:
 test:
 	@$(call timed,venv,$(MAKE) --no-print-directory venv)
 	@$(call timed,gds,$(MAKE) --no-print-directory gds CELLS=)
+	@$(call timed,block,$(MAKE) --no-print-directory block-runs)
 	@$(call timed,pytest,$(PYTEST))
-	@mkdir -p build; $(call timed,signoff run,signoff run $(CONFIG) | tee build/signoff.out)
+	@mkdir -p build; $(call timed,signoff run row block,signoff run signoff/row_block.toml | tee build/signoff-row-block.out)
+	@$(call timed,signoff run,signoff run $(CONFIG) | tee build/signoff.out)
 	@$(call timed,sweep,$(MAKE) --no-print-directory sweep)
 	@$(call timed,signoff run sweep,signoff run signoff/sweep.toml | tee build/signoff-sweep.out)
 
