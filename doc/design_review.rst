@@ -31,9 +31,11 @@ Findings
      - The template check's arithmetic pins the rail bound and every via pad clearance.
        ``tests/test_template.py`` fails a case just past each (among them a 0.28 um rail
        and a Via1_YX pad on track 1 or 6). Real Via1 landings are judged by ``signoff``'s
-       DRC of the routed block, whose router lands pins on tracks 1 and 6 too. Until that
-       block lands it stands in ``signoff/pending`` as ``release1:block:row_cells``.
-     - Fixed, block pending
+       DRC of the routed block (``doc/block.rst``), which passes. There the router landed
+       Via1 on tracks 1 to 5 (``python -m cadmux.landings``) and none on track 6, whose
+       only offer is EINV_X1's EN_N, so a landing beside the VDD rail stands in
+       ``signoff/pending`` as ``review:R1``.
+     - Fixed, track 6 open
    * - R2
      - A P device 0.95 um wide reaches y = 2.85 um and leaves 0.18 um to the P diffusion
        of the mirrored row, below Act.b (0.21 um). NW.c and NW.d, which the plan first
@@ -160,9 +162,13 @@ Findings
      - The block passes ``-distance 17.5`` or less, places a tap at both ends of every
        row, and reports the largest device-to-tie distance it produced. Every device must
        be within 17.5 um of a tie in a row that shares its well.
-     - The routed block's flow on empty cores about 36 um and 80 um wide, whose GDS must
-       pass the kit's deck with the latch-up rules.
-     - Open
+     - ``block/flow.tcl`` passes ``-distance 17`` and places TAP at both ends of every row.
+       ``python -m cadmux.ties`` reports 8.23 um as the largest distance on the routed block
+       and on empty cores 36 um and 80 um wide (``doc/block.rst``), and
+       ``tests/test_ties.py`` has a case on each side of 17.5 um. The block's DRC with the
+       latch-up rules passes in ``signoff``'s routed check. The empty cores' GDS gets no
+       DRC, because a configuration of taps and fill alone can't pass ``signoff`` whole.
+     - Fixed
 
 Second round
 ------------
@@ -225,8 +231,9 @@ own short ngspice and ``signoff`` runs, and none of those runs was repeated for 
      - Medium
      - A routed block of the row cells drawn so far, with the two empty cores, comes before
        the DETFF_X1 layout, and grows into det_shift later.
-     - ``signoff``'s routed check on that block, listed as ``release1:block:row_cells``.
-     - Open
+     - ``signoff``'s routed check passes on the block of INV_X1, EINV_X1, MUX2_X1, TAP,
+       FILL1 and FILL2 in ``signoff/row_block.toml`` (``doc/block.rst``).
+     - Fixed
    * - R16
      - Install, the block's place and route and pytest each run on one core and in series,
        so the budget's 96 core-minutes give at least 54.5 wall minutes on 2 cores, over the

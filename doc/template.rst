@@ -178,6 +178,6 @@ at its limit passes. ``tests/test_template.py`` runs it on the committed files a
 just past each limit, which must fail with that limit's own message.
 
 This arithmetic is what pins the rail width and the via pad clearances. The project runs no
-DRC deck of its own. Real Via1 landings are judged by ``signoff``'s DRC of the routed block,
-whose router lands pins on every signal track. That block is not built yet and stands in
-``signoff/pending``.
+DRC deck of its own. Real Via1 landings are judged by ``signoff``'s DRC of the routed block
+(``doc/block.rst``), which passes with landings on tracks 1 to 5. No router landing on track 6
+has been judged yet.

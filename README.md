@@ -18,7 +18,9 @@ On a fresh machine, two commands do all the set-up:
     make test
 
 `make` builds everything that exists so far, which is the GDS of each cell, the library's
-LEF and the extraction. `make test` runs pytest, the whole sign-off run of the library
+LEF, the extraction and the routed block of the row cells (`doc/block.rst`). `make test`
+places and routes that block, runs pytest, the sign-off run of the block
+(`signoff run signoff/row_block.toml`), the whole sign-off run of the library
 (`signoff run signoff/cadmux.toml`, whose benches are `benches/drive.sp` and the DETFF_X1
 topology bench `benches/detff_topology.sp`, and whose fault run plants
 `tests/faults/mux2_swap.patch` in a copy and expects the logic check to catch it), and then the
@@ -43,6 +45,7 @@ Other targets are used while working on the library:
 | `make sweep` | builds variant cells at the ends and the middle of every PCell parameter range, with their CDL and LEF, under `build/sweep/` |
 | `make sweep-config` | rewrites `signoff/sweep.toml`, the sign-off configuration of those variants, from the PCell ranges |
 | `make switch` | runs the switch-level floating-node and contention check (`python -m cadmux.checks.switch`) on every cell schematic with transistors |
+| `make block` | places and routes `block/row_block.v` and two empty cores of taps and fill with OpenROAD (`block/flow.tcl`), each in its own folder under `build/block/`, merges each block's GDS and reports its largest device-to-tie distance and its Via1 landings |
 | `make detff-study` | reruns the DETFF_X1 topology study: its column plan, minimum CLK pulse widths, ideal-handover comparison and crossed-enable variant, with one ngspice process per run under `build/study/` |
 
 `signoff/pending` lists every item that is still open, one row each with its reason.
@@ -54,11 +57,12 @@ are present, runs `make test` and prints the pending list at the end of every ru
 | Path | Holds |
 |---|---|
 | `tech/` | the rule table and the template values |
-| `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the switch-level check, the DETFF_X1 study runs, the rule reader and the template check |
+| `cadmux/` | the Python package with the column placer and the PCells, the LEF writer, the sweep, the pin access count, the switch-level check, the DETFF_X1 study runs, the rule reader, the template check, and the block's tie-distance and Via1 landing counts |
 | `cells/` | hand-written CDL schematics, one file per cell |
 | `views/` | committed views: the generated LEF and the hand-written Verilog models |
 | `benches/` | SPICE decks of the project's own benches |
-| `signoff/` | the sign-off configurations of the library and the sweep, the locked limits and the pending list |
+| `block/` | the routed block: its structural netlist, the OpenROAD flow and the GDS merge |
+| `signoff/` | the sign-off configurations of the library, the routed block and the sweep, the locked limits and the pending list |
 | `doc/` | the project's documents |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` and planted-fault patches in `tests/faults/` |
 | `build/` | everything built, never committed |
