@@ -10,11 +10,10 @@ import argparse
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from cadmux import tech
+from cadmux import gds, tech
 
 
 class LandingError(Exception):
@@ -36,13 +35,7 @@ def _nm(um):
 
 def count(gds_path, top):
     """Landings of every Via1 cut in `top`, read from the block's GDS."""
-    if not Path(gds_path).is_file():
-        raise LandingError(f"{gds_path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LandingError(f"{gds_path} can't be read: {error}") from error
+    layout = gds.read(gds_path, LandingError)
     if layout.dbu != tech.DBU:
         raise LandingError(f"{gds_path} has a database unit of {layout.dbu} um, not {tech.DBU}")
     block = layout.cell(top)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cadmux import tech
+from cadmux import gds, tech
 from cadmux.cells.library import CELLS, LIBRARY_NAME
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -68,11 +68,7 @@ def _layer(layout, top, gds_path, name):
 
 
 def macro(gds_path, cdl_path, site, source=None):
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise LefError(f"{gds_path} can't be read: {error}") from error
+    layout = gds.read(gds_path, LefError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LefError(f"{gds_path} has {len(tops)} top cells, not one")

@@ -10,7 +10,7 @@ import sys
 
 import klayout.db as db
 
-from cadmux import tech
+from cadmux import gds, tech
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -84,12 +84,7 @@ def landings(layout):
 
 
 def read(path):
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PinError(f"{path} can't be read: {error}") from error
-    return layout
+    return gds.read(path, PinError)
 
 
 def main(argv=None):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cadmux import tech
+from cadmux import gds, tech
 
 P_DEVICE, N_DEVICE, NWELL_TIE, SUBSTRATE_TIE = "P+", "N+", "NWell tie", "substrate tie"
 
@@ -288,13 +288,7 @@ def read_lef(paths):
 
 def read_cell(path, name, origin):
     """Activ boxes of cell NAME by kind, in um from the lower-left of its LEF box."""
-    if not path.is_file():
-        raise TieError(f"{path} is missing, so macro {name} has no layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path} can't be read: {error}") from error
+    layout = gds.read(path, TieError)
     cell = layout.cell(name)
     if cell is None:
         raise TieError(f"{path} has no cell {name}")
