@@ -7,6 +7,10 @@ proc env_value {name} {
     return $::env($name)
 }
 
+proc master_area {master} {
+    return [expr {[ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+
 set block [env_value BLOCK]
 set run_dir [env_value RUN_DIR]
 set core_width [env_value CORE_WIDTH]
@@ -54,9 +58,7 @@ set core_x [expr {$sites * $site_width}]
 if {!$empty} {
     set cell_area 0.0
     foreach inst [[ord::get_db_block] getInsts] {
-        set master [$inst getMaster]
-        set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] \
-            * [ord::dbu_to_microns [$master getHeight]]}]
+        set cell_area [expr {$cell_area + [master_area [$inst getMaster]]}]
     }
     set utilisation [expr {[env_value UTILISATION] / 100.0}]
     set rows [expr {int(ceil($cell_area / $utilisation / $core_x / $row_height))}]
@@ -115,8 +117,7 @@ foreach inst [[ord::get_db_block] getInsts] {
     set master [$inst getMaster]
     dict incr counts [$master getName]
     if {[$master getType] ne "CORE_SPACER"} {
-        set used_area [expr {$used_area + [ord::dbu_to_microns [$master getWidth]] \
-            * [ord::dbu_to_microns [$master getHeight]]}]
+        set used_area [expr {$used_area + [master_area $master]}]
     }
 }
 foreach name [lsort [dict keys $counts]] {
