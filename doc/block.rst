@@ -45,8 +45,9 @@ Floorplan          CadmuxSite, core 84 sites (40.32 um) wide,  at least 40 um wi
                    rows for 65% of the core, rounded up to an  hold interior taps; rows pair up on
                    even number                                 a shared NWell
 Tracks             Metal2 and Metal4 at x offset 0.24 um,      the template's pin grid (site
-                   pitch 0.48 um; the other layers as the      centres). With the kit's offset of
-                   kit's technology LEF gives them             0 every Via1 lands off-track
+                   pitch 0.48 um; the other layers as the      centres). A routing trial with the
+                   kit's technology LEF gives them             kit's offset of 0 put every Via1
+                                                               off-track
 Taps               ``tapcell -distance 17``, TAP also as the   see below
                    end cap of every row
 Power grid         Metal1 rails of 0.26 um on the cells'       without straps LVS finds VDD in
