@@ -292,6 +292,12 @@ def _device_ranges(d):
     return {"wn": (least, um(d.n_top - d.n_bottom)), "wp": (least, um(d.p_top - d.p_bottom))}
 
 
+def _p_floor(ranges, p_top, d):
+    """The ranges with the P diffusion reaching at least up to `p_top`."""
+    ranges["wp"] = (um(max(p_top - d.p_bottom, d.least_device)), ranges["wp"][1])
+    return ranges
+
+
 class Inv(_Cell):
     title = "INV_X1"
     sites = 3
@@ -324,8 +330,7 @@ class Einv(_Cell):
         metal_top = d.track_y(4) + d.cont // 2 + d.metal1_endcap
         p_top = metal_top + d.metal1_space + d.cont + d.cont_activ_enclosure
         ranges["wn"] = (ranges["wn"][0], um(min(n_top, d.n_top) - d.n_bottom))
-        ranges["wp"] = (um(max(p_top - d.p_bottom, d.least_device)), ranges["wp"][1])
-        return ranges
+        return _p_floor(ranges, p_top, d)
 
     def draw_row(self, row, d):
         draw_einv(row, d)
@@ -340,10 +345,8 @@ class Mux2(_Cell):
     def ranges(cls, d):
         """p0 runs on track 5 under the VDD contact at c3, which sits high in the P band, so the
         P diffusion must reach high enough for that contact's Metal1 to keep M1.b above it."""
-        ranges = _device_ranges(d)
         p_top = d.track_y(5) + d.metal1_width // 2 + d.metal1_space + d.cont // 2 + d.cont_end
-        ranges["wp"] = (um(p_top - d.p_bottom), ranges["wp"][1])
-        return ranges
+        return _p_floor(_device_ranges(d), p_top, d)
 
     def draw_row(self, row, d):
         draw_mux2(row, d)
