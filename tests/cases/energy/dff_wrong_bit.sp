@@ -1,0 +1,5 @@
+* Ideal cells, sg13g2_dfrbp_1 taking bit 8 inverted
+.param inv_self=2f
+.param det_clk_pin=2f det_d_pin=1f det_leak=0.1u det_flip_from=0 det_flip_to=0
+.param dff_clk_pin=2f dff_d_pin=1f dff_leak=0.1u dff_flip_from=81n dff_flip_to=89n
+.include cells.sp
