@@ -50,21 +50,33 @@ CWSCN x1.scn 0 {c_scn}
 
 .tran 5p {e13+half}
 
-* DETFF_X1 arcs
-.meas tran det3 trig at={e3} targ v(qdet) val={vdd/2} rise=1 td={e3}
-.meas tran det9 trig at={e9} targ v(qdet) val={vdd/2} rise=1 td={e9}
-.meas tran det5 trig at={e5} targ v(qdet) val={vdd/2} fall=1 td={e5}
-.meas tran det13 trig at={e13} targ v(qdet) val={vdd/2} fall=1 td={e13}
-.meas tran det6 trig at={e6} targ v(qdet) val={vdd/2} rise=1 td={e6}
-.meas tran det12 trig at={e12} targ v(qdet) val={vdd/2} rise=1 td={e12}
-.meas tran det8 trig at={e8} targ v(qdet) val={vdd/2} fall=1 td={e8}
-.meas tran det10 trig at={e10} targ v(qdet) val={vdd/2} fall=1 td={e10}
+* DETFF_X1 arcs, each Q crossing looked for only until the next edge that could move Q
+.meas tran crossdet3 when v(qdet)={vdd/2} rise=1 from={e3} to={e4}
+.meas tran det3 param='crossdet3-e3'
+.meas tran crossdet9 when v(qdet)={vdd/2} rise=1 from={e9} to={e10}
+.meas tran det9 param='crossdet9-e9'
+.meas tran crossdet5 when v(qdet)={vdd/2} fall=1 from={e5} to={e6}
+.meas tran det5 param='crossdet5-e5'
+.meas tran crossdet13 when v(qdet)={vdd/2} fall=1 from={e13} to={e13+half}
+.meas tran det13 param='crossdet13-e13'
+.meas tran crossdet6 when v(qdet)={vdd/2} rise=1 from={e6} to={e7}
+.meas tran det6 param='crossdet6-e6'
+.meas tran crossdet12 when v(qdet)={vdd/2} rise=1 from={e12} to={e13}
+.meas tran det12 param='crossdet12-e12'
+.meas tran crossdet8 when v(qdet)={vdd/2} fall=1 from={e8} to={e9}
+.meas tran det8 param='crossdet8-e8'
+.meas tran crossdet10 when v(qdet)={vdd/2} fall=1 from={e10} to={e11}
+.meas tran det10 param='crossdet10-e10'
 
 * sg13g2_dfrbp_1 arcs
-.meas tran dff3 trig at={e3} targ v(qdff) val={vdd/2} rise=1 td={e3}
-.meas tran dff7 trig at={e7} targ v(qdff) val={vdd/2} rise=1 td={e7}
-.meas tran dff5 trig at={e5} targ v(qdff) val={vdd/2} fall=1 td={e5}
-.meas tran dff11 trig at={e11} targ v(qdff) val={vdd/2} fall=1 td={e11}
+.meas tran crossdff3 when v(qdff)={vdd/2} rise=1 from={e3} to={e5}
+.meas tran dff3 param='crossdff3-e3'
+.meas tran crossdff7 when v(qdff)={vdd/2} rise=1 from={e7} to={e9}
+.meas tran dff7 param='crossdff7-e7'
+.meas tran crossdff5 when v(qdff)={vdd/2} fall=1 from={e5} to={e7}
+.meas tran dff5 param='crossdff5-e5'
+.meas tran crossdff11 when v(qdff)={vdd/2} fall=1 from={e11} to={e13}
+.meas tran dff11 param='crossdff11-e11'
 
 * Q at the end of each phase, against the bit of its last edge
 .meas tran qd3 find v(qdet) at={e3+half-0.1n}

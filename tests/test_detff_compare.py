@@ -180,10 +180,10 @@ def test_output_stuck_low_is_wrong_and_fails(tmp_path):
     assert float(found["dff_wrong"]) == 0
     assert float(found["dff_slowest_ps"]) == pytest.approx(160, abs=CROSSING_PS)
     for arc in DETFF_ARCS:
-        assert re.search(rf"(?m)^Error: measure\s+{arc}\s+trig\(TARG\) : out of interval", log), arc
+        assert re.search(rf"(?m)^Error: measure\s+cross{arc}\s+when\(WHEN\) : out of interval", log), arc
     assert found["det_slowest_ps"] == "failed"
     assert found["tcq_ratio"] == "failed"
-    with pytest.raises(ValueError, match="det_rise_qrise_ps"):
+    with pytest.raises(ValueError, match="det3"):
         figures(code, log)
 
 
@@ -207,14 +207,11 @@ def test_rising_edge_flip_flop_is_wrong_and_fails(tmp_path):
     assert float(found["det3"]) / 1e-12 == pytest.approx(120, abs=CROSSING_PS)
     assert float(found["det5"]) / 1e-12 == pytest.approx(110, abs=CROSSING_PS)
     for arc in ("det9", "det13", "det12"):
-        assert re.search(rf"(?m)^Error: measure\s+{arc}\s+trig\(TARG\) : out of interval", log), arc
+        assert re.search(rf"(?m)^Error: measure\s+cross{arc}\s+when\(WHEN\) : out of interval", log), arc
     with pytest.raises(ValueError, match="failed"):
         figures(code, log)
 
 
-@pytest.mark.xfail(strict=True, reason="deck fault: the clock-to-Q targets have no upper bound, so det6, det8 "
-                   "and det10 take Q's move at the next rising edge (2120, 6110 and 2110 ps) and "
-                   "det_fall_qfall_ps, det_slowest_ps and tcq_ratio print 6110, 6110 and 38.2")
 def test_missed_falling_edge_fails_its_arcs(tmp_path):
     """With the rising-edge flip-flop in DETFF_X1's place, Q does not move at falling edges 6, 8, 10
     and 12, so every falling-edge arc must fail rather than measure a later edge."""
@@ -222,7 +219,7 @@ def test_missed_falling_edge_fails_its_arcs(tmp_path):
     found = decks.printed(log)
 
     for arc in ("det6", "det12", "det8", "det10"):
-        assert arc not in found, f"{arc} = {found[arc]}"
+        assert found[arc] == "failed", f"{arc} = {found[arc]}"
     assert found["det_fall_qrise_ps"] == "failed"
     assert found["det_fall_qfall_ps"] == "failed"
     assert found["det_slowest_ps"] == "failed"
@@ -231,8 +228,8 @@ def test_missed_falling_edge_fails_its_arcs(tmp_path):
 # A failed det9 or dff5 still leaves numbers printed for det_slowest_ps or tcq_ratio, so the
 # failure line must reject the run
 @pytest.mark.parametrize("old, new, reason", [
-    ("targ v(qdet) val={vdd/2} rise=1 td={e9}", "targ v(qdel) val={vdd/2} rise=1 td={e9}", "det_rise_qrise_ps"),
-    ("trig at={e5} targ v(qdff) val", "trig at={e5} targ v(qdff val", "dff5"),
+    ("when v(qdet)={vdd/2} rise=1 from={e9}", "when v(qdel)={vdd/2} rise=1 from={e9}", "det"),
+    ("when v(qdff)={vdd/2} fall=1 from={e5}", "when v(qdff={vdd/2} fall=1 from={e5}", "dff5"),
     ("find v(qdff) at={e10+half-0.1n}", "find v(qdf) at={e10+half-0.1n}", "dff_wrong"),
     ("max(det8, det10)", "max(det8, det01)", "det_fall_qfall_ps"),
     (".meas tran dff11 ", "* .meas tran dff11 ", "dff_qfall_ps"),
