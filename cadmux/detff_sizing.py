@@ -52,13 +52,15 @@ N_LIMIT, P_LIMIT = 0.77, 0.74
 
 @dataclass(frozen=True)
 class Sizing:
-    """A candidate: finger widths of the N and P bands and of the output inverter, stage fingers."""
+    """A candidate: finger widths of the N and P bands, of the output inverter and of any stage
+    that differs (`widths`, {stage: (N, P)}), stage fingers, turned stacks and dropped devices."""
 
     name: str
     wn: float = 0.42
     wp: float = 0.60
     q_wn: float = 0.42
     q_wp: float = 0.74
+    widths: dict = field(default_factory=dict)
     fingers: dict = field(default_factory=dict)
     turned: tuple = ()
     dropped: tuple = ()
@@ -116,14 +118,15 @@ def candidate(sizing, text=None):
     """The candidate's schematic as CDL text."""
     devices = read_devices(CELL.read_text() if text is None else text)
     named = {device.name: device for device in devices}
-    for stage in [*sizing.fingers, *sizing.turned]:
+    for stage in [*sizing.widths, *sizing.fingers, *sizing.turned]:
         if stage not in STAGES:
             raise StudyError(f"{sizing.name}: no stage {stage}")
     for stage in sizing.turned:
         if stage not in TURNS:
             raise StudyError(f"{sizing.name}: stage {stage} has no stack to turn")
-    for width, limit, what in ((sizing.wn, N_LIMIT, "N"), (sizing.q_wn, N_LIMIT, "N"),
-                               (sizing.wp, P_LIMIT, "P"), (sizing.q_wp, P_LIMIT, "P")):
+    bands = {stage: (sizing.wn, sizing.wp) for stage in STAGES} | {"q": (sizing.q_wn, sizing.q_wp)} | sizing.widths
+    for width, limit, what in [(n, N_LIMIT, "N") for n, _ in bands.values()] + \
+                              [(p, P_LIMIT, "P") for _, p in bands.values()]:
         if not 0.15 <= width <= limit:
             raise StudyError(f"{sizing.name}: a {what} finger of {width} um is outside 0.15 to {limit} um")
 
@@ -154,10 +157,7 @@ def candidate(sizing, text=None):
     lines = [f"* DETFF_X1 sizing candidate {sizing.name}, written by python -m cadmux.detff_sizing",
              f".SUBCKT DETFF_X1 {' '.join(PORTS)}"]
     for device in devices:
-        if stage_of[device.name] == "q":
-            width = sizing.q_wp if device.band == "p" else sizing.q_wn
-        else:
-            width = sizing.wp if device.band == "p" else sizing.wn
+        width = bands[stage_of[device.name]][device.band == "p"]
         for copy in range(1, sizing.fingers.get(stage_of[device.name], 1) + 1):
             suffix = "" if copy == 1 else f"_{copy}"
             drain, source = (net + suffix if net in middles else net for net in (device.drain, device.source))
@@ -191,8 +191,6 @@ LIMITS = {"wrong": (0, 0), "overlap_ps": (0, 0), "crowbar_fc": (5, 5), "idd_ua":
 def wiring(sizing):
     """Wiring capacitors of the candidate's column plan, as the decks' c_ parameters."""
     from cadmux.cells import detff
-    if not hasattr(detff, "wiring"):
-        return {}
     return {name: f"{value:.4g}f" for name, value in detff.wiring(detff.columns(sizing)).items()}
 
 
@@ -247,6 +245,31 @@ CANDIDATES = {sizing.name: sizing for sizing in (
     Sizing("triggers2", turned=("ctn", "ctp", "out"), fingers={"ctn": 2, "ctp": 2}),
     Sizing("out2", turned=("ctn", "ctp", "out"), fingers={"out": 2}),
     Sizing("triggers2_out2", turned=("ctn", "ctp", "out"), fingers={"ctn": 2, "ctp": 2, "out": 2}),
+    Sizing("q_n77", turned=("ctn", "ctp", "out"), q_wn=0.77),
+    Sizing("q2", turned=("ctn", "ctp", "out"), fingers={"q": 2}),
+    Sizing("wide_triggers", turned=("ctn", "ctp", "out"), widths={"ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("wide_triggers_q", turned=("ctn", "ctp", "out"), q_wn=0.77,
+           widths={"ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("ctp2_ctn_q", turned=("ctn", "ctp", "out"), q_wn=0.77, fingers={"ctp": 2},
+           widths={"ctn": (0.77, 0.60)}),
+    Sizing("wide_out_q", turned=("ctn", "ctp", "out"), q_wn=0.77, widths={"out": (0.77, 0.74)}),
+    Sizing("wide_n_q", turned=("ctn", "ctp", "out"), wn=0.77, q_wn=0.77),
+    Sizing("turned_no_mn9_mp18", turned=("ctn", "ctp", "out"), dropped=("MN9", "MP18")),
+    Sizing("wide_out", turned=("ctn", "ctp", "out"), widths={"out": (0.77, 0.74)}),
+    Sizing("wide_out_n", turned=("ctn", "ctp", "out"), widths={"out": (0.77, 0.60)}),
+    Sizing("wide_out_triggers", turned=("ctn", "ctp", "out"),
+           widths={"out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42)}),
+    Sizing("lean_wide_out", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74)}),
+    Sizing("lean_wide_all", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean_ctp2", turned=("ctn", "ctp", "out"), fingers={"ctp": 2},
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60)}),
 )}
 
 
