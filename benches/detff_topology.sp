@@ -5,6 +5,12 @@ DETFF_X1 topology bench: both edges, D moving after every edge and during hold
 .param e1={2n+ramp/2} e2={2n+ramp/2+1*half} e3={2n+ramp/2+2*half} e4={2n+ramp/2+3*half} e5={2n+ramp/2+4*half} e6={2n+ramp/2+5*half}
 .param e7={2n+ramp/2+6*half} e8={2n+ramp/2+7*half} e9={2n+ramp/2+8*half} e10={2n+ramp/2+9*half} e11={2n+ramp/2+10*half} e12={2n+ramp/2+11*half}
 
+* Wiring estimate of DETFF_X1, from its column plan: each long net's trunk on Metal2, 0.20 um
+* wide over Metal1, at 67.225 aF/um2 x 0.20 um + 2 x 49.543 aF/um = 0.1125 fF/um by the kit's
+* extraction rules (python -m cadmux.cells.detff prints the trunks)
+.param c_clk=1.000f c_d=0.701f c_ctn=0.650f c_ctp=0.650f c_qb=0.615f c_dcn=0.264f c_dcp=0.264f
+.param c_scp=0.287f c_scn=0.230f
+
 * Supply and clock
 VDD vdd 0 {vdd}
 VCLK clk 0 PULSE(0 {vdd} 2n {ramp} {ramp} {half-ramp} {2*half})
@@ -27,6 +33,17 @@ VD d 0 PWL(0 0
 * Cell under test, Q loaded by 5 fF
 X1 d clk q vdd 0 DETFF_X1
 CQ q 0 5f
+
+* Wiring estimate
+CWCLK clk 0 {c_clk}
+CWD d 0 {c_d}
+CWCTN x1.ctn 0 {c_ctn}
+CWCTP x1.ctp 0 {c_ctp}
+CWQB x1.qb 0 {c_qb}
+CWDCN x1.dcn 0 {c_dcn}
+CWDCP x1.dcp 0 {c_dcp}
+CWSCP x1.scp 0 {c_scp}
+CWSCN x1.scn 0 {c_scn}
 
 * Output stages, judged from their gate nets at VDD/2
 * The upper stage pulls QB up through CLK and SCP and down through SCP and CTP, the lower stage

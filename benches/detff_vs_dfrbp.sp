@@ -10,8 +10,8 @@ DETFF_X1 against sg13g2_dfrbp_1: clock-to-Q of every arc from one CLK and one D
 * Wiring estimate of DETFF_X1, from its column plan: each long net's trunk on Metal2, 0.20 um
 * wide over Metal1, at 67.225 aF/um2 x 0.20 um + 2 x 49.543 aF/um = 0.1125 fF/um by the kit's
 * extraction rules (python -m cadmux.cells.detff prints the trunks)
-.param c_clk=0.885f c_d=0.701f c_ctn=0.650f c_ctp=0.650f c_qb=0.615f c_dcn=0.322f c_dcp=0.322f
-.param c_scp=0.322f c_scn=0.264f
+.param c_clk=1.000f c_d=0.701f c_ctn=0.650f c_ctp=0.650f c_qb=0.615f c_dcn=0.264f c_dcp=0.264f
+.param c_scp=0.287f c_scn=0.230f
 
 * Supply and inputs
 VDD vdd 0 {vdd}

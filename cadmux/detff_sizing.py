@@ -19,7 +19,7 @@ from pathlib import Path
 from cadmux import detff_study
 from cadmux.detff_study import ROOT, StudyError
 
-CELL = ROOT / "cells" / "DETFF_X1.cdl"
+BASE = ROOT / "benches" / "detff_minimum.cdl"
 BENCHES = ROOT / "benches"
 KIT_CELL = ROOT / "build" / "kit" / "sg13g2_dfrbp_1.spice"
 INVERTER = ROOT / "build" / "extracted" / "INV_X1.spice"
@@ -116,7 +116,7 @@ def inner_nets(devices):
 
 def candidate(sizing, text=None):
     """The candidate's schematic as CDL text."""
-    devices = read_devices(CELL.read_text() if text is None else text)
+    devices = read_devices(BASE.read_text() if text is None else text)
     named = {device.name: device for device in devices}
     for stage in [*sizing.widths, *sizing.fingers, *sizing.turned]:
         if stage not in STAGES:
@@ -270,7 +270,77 @@ CANDIDATES = {sizing.name: sizing for sizing in (
     Sizing("lean_ctp2", turned=("ctn", "ctp", "out"), fingers={"ctp": 2},
            widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
                    "out": (0.77, 0.74), "ctn": (0.77, 0.60)}),
+    Sizing("lean_wide_all_q", turned=("ctn", "ctp", "out"), q_wn=0.77,
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean_wide_triggers", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean_wide_all_no_mn9_mp18", turned=("ctn", "ctp", "out"), dropped=("MN9", "MP18"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("leaner_wide_all", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.30), "lin": (0.42, 0.30), "scp": (0.42, 0.30), "scn": (0.42, 0.30),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean_wide_all_out_p60", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.60), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("lean_wide_all_ctn_p74", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.42), "lin": (0.42, 0.42), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.74), "ctp": (0.77, 0.74)}),
+    Sizing("leaner_in", turned=("ctn", "ctp", "out"),
+           widths={"uin": (0.42, 0.30), "lin": (0.42, 0.30), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("leaner_in_ctp2", turned=("ctn", "ctp", "out"), fingers={"ctp": 2},
+           widths={"uin": (0.42, 0.30), "lin": (0.42, 0.30), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.42, 0.74)}),
+    Sizing("leaner_in_no_mn9_mp18", turned=("ctn", "ctp", "out"), dropped=("MN9", "MP18"),
+           widths={"uin": (0.42, 0.30), "lin": (0.42, 0.30), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
 )}
+
+
+# The sizing that cells/DETFF_X1.cdl holds
+CHOSEN = "leaner_in"
+
+
+def describe(sizing):
+    """The candidate in a few words, as the document's table gives it."""
+    parts = [f"N {sizing.wn:.2f}, P {sizing.wp:.2f}"]
+    if sizing.turned:
+        parts.append("turned " + " ".join(sizing.turned))
+    bands = {"q": (sizing.q_wn, sizing.q_wp)} | sizing.widths
+    for stage, (wn, wp) in bands.items():
+        if stage != "q" or (wn, wp) != (0.42, 0.74):
+            parts.append(f"{stage} N {wn:.2f} P {wp:.2f}")
+    for stage, count in sizing.fingers.items():
+        parts.append(f"{stage} x{count}")
+    if sizing.dropped:
+        parts.append("without " + " ".join(sizing.dropped))
+    return "; ".join(parts)
+
+
+def table(sizings, results):
+    """The candidates as the rows of an RST list-table."""
+    from cadmux.cells import detff
+    lines = []
+    for sizing in sizings:
+        figures = results[sizing.name]
+        width, count = total_width(candidate(sizing))
+        sites = detff.least_sites(detff.columns(sizing))
+        compare = [figures[("compare", corner)] for corner in ("tt", "ss")]
+        topology = [figures[key] for key in (("topology", "tt"), ("topology", "ss"), ("topology_0v6", "tt"))]
+        missed = failures(figures)
+        cells = [sizing.name, describe(sizing), f"{width:.1f} / {count}", str(sites),
+                 " / ".join(f"{values['det_slowest_ps']:.0f}" for values in compare),
+                 " / ".join(f"{values['tcq_ratio']:.3f}" for values in compare),
+                 f"{figures[('energy', 'tt')]['energy_ratio']:.3f}",
+                 " / ".join(f"{values['crowbar_fc']:.2f}" for values in topology),
+                 " / ".join(f"{values['dip_pct']:.1f}" for values in topology),
+                 " / ".join(f"{values['keeper_ps']:.0f}" for values in topology),
+                 "all met" if not missed else ", ".join(missed)]
+        lines.append("   * - " + "\n     - ".join(cells))
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -278,6 +348,7 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="candidates (default: every candidate)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("JOBS", "0")) or None)
+    parser.add_argument("--rst", action="store_true", help="print the candidates as list-table rows")
     args = parser.parse_args(argv)
     try:
         unknown = sorted(set(args.names) - set(CANDIDATES))
@@ -303,6 +374,8 @@ def main(argv=None):
         missed = failures(figures)
         row.append("every row met" if not missed else "misses " + ", ".join(missed))
         print("\n  ".join(row))
+    if args.rst:
+        print(table(sizings, results))
     return 0
 
 

@@ -17,7 +17,7 @@ from cadmux.detff_sizing import STAGES, TURNS, Device, Sizing
 JUNCTION = "~"
 
 CELL = tech.ROOT / "cells" / "DETFF_X1.cdl"
-DECKS = (tech.ROOT / "benches" / "detff_vs_dfrbp.sp", tech.ROOT / "benches" / "detff_energy.sp")
+DECKS = tuple(tech.ROOT / "benches" / name for name in ("detff_vs_dfrbp.sp", "detff_energy.sp", "detff_topology.sp"))
 
 # Candidates beyond the study's own: fingers on every stage, even and odd counts, turned, and
 # with the same fingers and two devices dropped, which lays the output stages out afresh

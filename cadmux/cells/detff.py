@@ -71,7 +71,7 @@ def columns(sizing=None):
 
     sizing is a detff_sizing.Sizing; None is the committed schematic.
     """
-    sizing = sizing or Sizing("minimum")
+    sizing = sizing or detff_sizing.CANDIDATES[detff_sizing.CHOSEN]
     if set(LAYOUTS) != set(STAGES):
         raise LayoutError(f"the plan's stages {sorted(LAYOUTS)} are not the schematic's {sorted(STAGES)}")
     for stage in [*sizing.fingers, *sizing.turned]:
@@ -425,10 +425,11 @@ def main(argv=None):
     parser.add_argument("candidate", nargs="?", choices=sorted(detff_sizing.CANDIDATES),
                         help="a sizing candidate (default: the committed schematic)")
     args = parser.parse_args(argv)
-    sizing = detff_sizing.CANDIDATES[args.candidate] if args.candidate else Sizing("minimum")
+    sizing = detff_sizing.CANDIDATES[args.candidate or detff_sizing.CHOSEN]
     d = dims()
     plan = columns(sizing)
-    sites = least_sites(plan, max(sizing.wn, sizing.q_wn), max(sizing.wp, sizing.q_wp))
+    bands = [(sizing.wn, sizing.wp), (sizing.q_wn, sizing.q_wp), *sizing.widths.values()]
+    sites = least_sites(plan, max(n for n, _ in bands), max(p for _, p in bands))
     width = um(sites * d.site)
     print(f"columns {len(plan)}, gate halves {len(devices(plan))}")
     print(f"sites {sites}, width {width:.2f} um, area {width * um(d.height):.2f} um2")

@@ -3,4 +3,6 @@
 
 .subckt DETFF_X1 D CLK Q VDD VSS
 XCORE D CLK Q VDD VSS ctp ctn scp scn dcn dcp IDEAL_DETFF dcn_dip=0.12 dcp_dip=0.06
+* QB stands in for the net that carries the bench's wiring estimate
+RQB qb VSS 1k
 .ends

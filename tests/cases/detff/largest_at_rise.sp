@@ -5,4 +5,6 @@
 XCORE D CLK Q VDD VSS ctp ctn scp scn dcn dcp IDEAL_DETFF
 + up_at_rise=150p down_at_rise=90p up_at_fall=190p down_at_fall=110p
 + scn_on=200p ctn_on=150p scp_on=100p ctp_on=120p extra_high=0.3u
+* QB stands in for the net that carries the bench's wiring estimate
+RQB qb VSS 1k
 .ends
