@@ -21,7 +21,8 @@ PYTEST = $(PY) -m pytest -q || (status=$$?; \
 timed = set -o pipefail; start=$$(date +%s); status=0; $(2) || status=$$?; \
   echo "time: $(1) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all venv gds lef extract rules sweep sweep-config detff-study switch block block-runs test pytest signoff clean
+.PHONY: all venv gds lef extract kit-extract rules sweep sweep-config detff-study detff-sizing switch block block-runs \
+  test pytest signoff clean
 
 all: gds extract block
 
@@ -47,6 +48,10 @@ lef:
 extract: gds
 	signoff extract $(CONFIG) $(CELLS)
 
+# sg13g2_dfrbp_1 extracted from the kit's layout, as signoff's benches take it
+kit-extract:
+	signoff extract $(CONFIG) sg13g2_dfrbp_1 --to build/kit
+
 rules: venv
 	$(PY) -m cadmux.rules --out tech/sg13g2_rules.toml
 
@@ -63,6 +68,12 @@ detff-study: venv
 	$(PY) -m cadmux.detff_study pulse
 	$(PY) -m cadmux.detff_study handover
 	$(PY) -m cadmux.detff_study crossed
+
+# DETFF_X1 sizing study: every candidate through the comparison, energy and topology benches,
+# beside the extracted sg13g2_dfrbp_1 and INV_X1 (JOBS= runs in parallel)
+detff-sizing: kit-extract
+	$(MAKE) --no-print-directory extract CELLS=INV_X1
+	$(PY) -m cadmux.detff_sizing --rst
 
 # Switch-level check of every cell schematic with transistors
 switch: venv
