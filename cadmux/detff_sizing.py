@@ -118,12 +118,22 @@ def candidate(sizing, text=None):
     """The candidate's schematic as CDL text."""
     devices = read_devices(BASE.read_text() if text is None else text)
     named = {device.name: device for device in devices}
+    stage_of = {name: stage for stage, names in STAGES.items() for name in names}
+    for device in devices:
+        if device.name not in stage_of:
+            raise StudyError(f"device {device.name} belongs to no stage")
     for stage in [*sizing.widths, *sizing.fingers, *sizing.turned]:
         if stage not in STAGES:
             raise StudyError(f"{sizing.name}: no stage {stage}")
     for stage in sizing.turned:
         if stage not in TURNS:
             raise StudyError(f"{sizing.name}: stage {stage} has no stack to turn")
+        missing = sorted({name for pair in TURNS[stage] for name in pair} - set(named))
+        if missing:
+            raise StudyError(f"{sizing.name}: no device {missing[0]} to turn")
+    for stage, count in sizing.fingers.items():
+        if count < 1:
+            raise StudyError(f"{sizing.name}: stage {stage} needs at least one finger, not {count}")
     bands = {stage: (sizing.wn, sizing.wp) for stage in STAGES} | {"q": (sizing.q_wn, sizing.q_wp)} | sizing.widths
     for width, limit, what in [(n, N_LIMIT, "N") for n, _ in bands.values()] + \
                               [(p, P_LIMIT, "P") for _, p in bands.values()]:
@@ -152,7 +162,6 @@ def candidate(sizing, text=None):
             other.source = keep if other.source == lose else other.source
 
     # Widths, then each extra finger as a copy of its stage with its own stack middles
-    stage_of = {name: stage for stage, names in STAGES.items() for name in names}
     middles = inner_nets(devices)
     lines = [f"* DETFF_X1 sizing candidate {sizing.name}, written by python -m cadmux.detff_sizing",
              f".SUBCKT DETFF_X1 {' '.join(PORTS)}"]
@@ -223,17 +232,24 @@ def study(sizings, out, jobs=None):
 
 def failures(figures):
     """Topology rows that a candidate's figures miss, as 'row/where' names."""
+    def figure(key, row):
+        value = figures.get(key, {}).get(row)
+        if value is None:
+            raise StudyError(f"no {row} figure from the {key[0]} run at {key[1]}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{row} from the {key[0]} run at {key[1]} is {value!r}, not a number")
+        return value
+
     missed = []
     for where, key, column in (("tt", ("topology", "tt"), 0), ("ss", ("topology", "ss"), 0),
                                ("0v6", ("topology_0v6", "tt"), 1)):
         for row, limits in LIMITS.items():
-            if figures[key][row] > limits[column]:
+            if figure(key, row) > limits[column]:
                 missed.append(f"{row}/{where}")
     for corner in ("tt", "ss"):
-        if figures[("compare", corner)]["det_wrong"] or figures[("compare", corner)]["dff_wrong"]:
+        if any([figure(("compare", corner), name) for name in ("det_wrong", "dff_wrong")]):
             missed.append(f"compare_wrong/{corner}")
-    energy = figures[("energy", "tt")]
-    if energy["det_wrong_bits"] or energy["dff_wrong_bits"]:
+    if any([figure(("energy", "tt"), name) for name in ("det_wrong_bits", "dff_wrong_bits")]):
         missed.append("wrong_bits/tt")
     return missed
 

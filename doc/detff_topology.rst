@@ -490,13 +490,22 @@ from 80 ps on. These widths go into Liberty as min_pulse_width with the characte
 Width estimate
 --------------
 
-``cadmux/cells/detff.py`` lays the 40 devices out as one row of columns on the placer, N
-over P where the two share a gate net, with split gates where they do not (6 of the 22 gate
-columns) and two gates that have a half on one band only. Neighbouring stages share diffusion contacts, series devices whose middle nets
-are both uncontacted sit at the 310 nm gate pitch, and one empty column breaks the
+``cadmux/cells/detff.py`` lays the 40 devices of the committed schematic out as one row of
+41 columns on the placer: 19 diffusion contacts, 21 gate columns and one empty column. A gate
+column carries N over P where the two devices share a gate net. Six of the 21 are split
+gates, whose N and P halves take different nets, and two have a half on one band only (MN14
+on CLK and MP4 on CTP). Neighbouring stages share diffusion contacts, series devices whose
+middle net is uncontacted sit at the 310 nm gate pitch, and the empty column breaks the
 diffusions between the CTP gate and the output inverter. The trigger gates and the output
 inverter each end in a diffusion that no other stage shares, and a row has two ends, so one
-break is needed. ``python -m cadmux.cells.detff`` places the plan in 24 sites:
+break is needed.
+
+The turned stacks of the sized cell (CLK next to CTN and CTP in the trigger gates, CLK and
+the trigger next to QB in the output stages) only swap gates within their runs, so the plan
+keeps the columns and pitches of the minimum-sized schematic. The wider fingers do not
+change the count either, because a device's width runs up the row and not along it. The
+widest (N 0.77 um, P 0.74 um) are the template's limits. ``python -m cadmux.cells.detff``
+places the plan in 24 sites:
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +532,68 @@ break is needed. ``python -m cadmux.cells.detff`` places the plan in 24 sites:
      - 1
 
 By hand, 4 gate-to-gate pitches of 310 nm, 36 gate-to-contact pitches of 255 nm and 330 nm
-of margin at each end make 11.08 um, which rounds up to 24 sites of 0.48 um
-(``tests/test_detff_plan.py``, which also holds the plan to the schematic's devices). The
-plan misses the aim by two sites before any routing, and leaves 13 sites of the goal for
-the Metal1 that the split gates and the feedback nets will need.
+of margin at each end make 11.08 um, which rounds up to 24 sites of 0.48 um. The
+gate-to-gate pitches join series devices in the lower input stage, in each output stage, and
+in the upper input stage and keepers (``tests/test_detff_plan.py``, which also holds the plan
+to the schematic's devices). The plan misses the aim by two sites before any routing, and
+leaves 13 sites of the goal for the Metal1 that the split gates and the feedback nets will
+need.
+
+Routing is not planned, so the benches load each long net with one capacitor to ground for
+its Metal2 trunk, which runs from the first to the last column on the net in either band.
+The trunk is taken at the minimum Metal2 width (M2.a, 0.20 um) and over Metal1 for its whole
+length, the largest coupling to the layers below that the kit's Magic extraction rules give
+Metal2. Those rules have 67.225 aF/um2 of area and 49.543 aF/um of fringe on each edge for
+Metal2 over Metal1, so a trunk loads its net with 67.225 x 0.20 + 2 x 49.543 = 112.5 aF per
+um. Vias, Metal1 stubs and the coupling between trunks are left out. The comparison, energy
+and topology benches carry these capacitors as their ``c_`` parameters, which
+``python -m cadmux.cells.detff`` prints:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 50 20 20
+
+   * - Net
+     - Trunk (columns)
+     - Length (um)
+     - Capacitor (fF)
+   * - CLK
+     - CTN gate to CTP gate (1 to 35)
+     - 8.89
+     - 1.000
+   * - D
+     - Lower to upper input stage (6 to 30)
+     - 6.23
+     - 0.701
+   * - CTN
+     - CTN gate to SCP gate (0 to 22)
+     - 5.775
+     - 0.650
+   * - CTP
+     - SCN gate to CTP gate (14 to 36)
+     - 5.775
+     - 0.650
+   * - QB
+     - Output stages to output inverter (18 to 39)
+     - 5.465
+     - 0.615
+   * - DCN
+     - CTN gate to SCN gate (3 to 12)
+     - 2.35
+     - 0.264
+   * - DCP
+     - SCP gate to CTP gate (24 to 33)
+     - 2.35
+     - 0.264
+   * - SCP
+     - Upper output stage to upper keepers (20 to 30)
+     - 2.55
+     - 0.287
+   * - SCN
+     - Lower keepers to lower output stage (8 to 16)
+     - 2.04
+     - 0.230
+
+The turned trigger gates put their CLK columns at the outer ends of the CTN and CTP gates, so
+the CLK trunk spans 34 pitches, 4 of them gate to gate, or 4 x 310 + 30 x 255 = 8890 nm. On
+the minimum-sized plan it spans 30 pitches and 7.87 um.

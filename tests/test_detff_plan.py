@@ -70,20 +70,32 @@ def test_plan_holds_every_device_of_the_schematic(tmp_path, name):
 def test_committed_plan_holds_its_40_devices(tmp_path):
     plan = detff.columns()
     assert sum(schematic_devices(CELL.read_text(), plan, tmp_path).values()) == 40
-    assert plan == detff.columns(Sizing("minimum"))
+    assert plan == detff.columns(detff_sizing.CANDIDATES[detff_sizing.CHOSEN])
+    assert plan != detff.columns(Sizing("minimum"))
 
 
 def test_width_by_hand():
-    """Gate to gate 310 nm, gate to contact 255 nm, 330 nm of margin each side, 480 nm sites."""
+    """Gate to gate 310 nm, gate to contact 255 nm, 330 nm of margin each side, 480 nm sites.
+
+    The committed plan has 41 columns: 19 contacts, 21 gate columns that hold the 40 devices and
+    one empty column between the CTP gate and the output inverter. Its gate-to-gate pitches join
+    series devices in the lower input stage (g0 to g1), in each output stage and in the upper
+    input stage and keepers (g2 to g3). The turned stacks only swap gates within their runs, so
+    the minimum plan has the same 4 gate-to-gate and 36 gate-to-contact pitches.
+    1240 + 9180 + 660 = 11080 nm rounds up to 24 sites, also at the committed widest fingers
+    (N 0.77 um, P 0.74 um).
+    """
     plan = detff.columns()
     d = dims()
-    pairs = list(zip(plan, plan[1:]))
-    gate_pairs = sum(isinstance(left, Gate) and isinstance(right, Gate) for left, right in pairs)
-    assert (gate_pairs, len(pairs) - gate_pairs) == (4, 36)
+    for candidate in (plan, detff.columns(Sizing("minimum"))):
+        pairs = list(zip(candidate, candidate[1:]))
+        gate_pairs = sum(isinstance(left, Gate) and isinstance(right, Gate) for left, right in pairs)
+        assert (gate_pairs, len(pairs) - gate_pairs) == (4, 36)
     assert (d.gate_pitch, d.gate_to_cont, d.edge_x + d.cont_end, d.site) == (310, 255, 330, 480)
     length = 4 * 310 + 36 * 255 + 2 * 330
     assert length == 11080
-    assert detff.least_sites(plan) == 24 == -(-length // 480)
+    assert detff.least_sites(plan, 0.77, 0.74) == 24 == -(-length // 480)
+    assert detff.least_sites(plan) == 24
 
 
 def test_width_by_hand_of_turned_triggers_in_two_fingers():
@@ -91,7 +103,7 @@ def test_width_by_hand_of_turned_triggers_in_two_fingers():
 
     A turned stage keeps its pitches. The CTN copies end on CTN and VDD where they meet, so the
     pair is laid out with its VSS and VDD contacts outward, and the second copy's four
-    gate-to-contact pitches come on top of today's 36. The CTP copies end on VSS and VDD at the
+    gate-to-contact pitches come on top of the minimum plan's 36. The CTP copies end on VSS and VDD at the
     output inverter, which shares that contact. Their second copy's four pitches replace the
     break's two, so the row holds 4 gate-to-gate and 36 + 4 + 2 = 42 gate-to-contact pitches.
     """
@@ -110,7 +122,7 @@ def test_width_by_hand_with_two_devices_dropped():
     """Without MN9 and MP18 the output stages are laid out afresh in two runs.
 
     One run holds MN18 and MN17 against MP10 and MP11, the other MN10 against MP17, about one
-    QB contact. That is one gate-to-gate pitch less than today's, so 3 and 36 pitches.
+    QB contact. That is one gate-to-gate pitch less than the minimum plan's, so 3 and 36 pitches.
     """
     plan = detff.columns(Sizing("hand", dropped=("MN9", "MP18")))
     pairs = list(zip(plan, plan[1:]))
@@ -134,7 +146,9 @@ def test_an_unknown_stage_raises():
 
 
 def test_a_stage_needs_one_finger():
-    assert detff.columns(Sizing("one", fingers={"q": 1})) == detff.columns()
+    assert detff.columns(Sizing("one", fingers={"q": 1})) == detff.columns(Sizing("minimum"))
+    chosen = detff_sizing.CANDIDATES[detff_sizing.CHOSEN]
+    assert detff.columns(replace(chosen, name="one", fingers={"q": 1})) == detff.columns()
     with pytest.raises(LayoutError, match="stage q needs at least one finger"):
         detff.columns(Sizing("none", fingers={"q": 0}))
 
@@ -148,12 +162,27 @@ def test_a_stage_with_no_arrangement_raises():
 
 
 def test_clk_trunk_by_hand():
+    """From the CTN gate's CLK column (1) to the CTP gate's last (35): 34 pitches.
+
+    The turned trigger gates have their CLK devices next to CTN and CTP, at the outer ends of
+    the two gates, so the trunk reaches one column further at each end than on the minimum
+    plan. Four of the pitches are gate to gate at 310 nm (lower input stage g0 to g1, both
+    output stages, upper input stage g2 to g3), the other 30 are 255 nm: 1240 + 7650 = 8890 nm.
+    """
+    plan = detff.columns()
+    on_clk = [index for index, column in enumerate(plan) if "CLK" in detff._nets(column)]
+    assert (on_clk[0], on_clk[-1]) == (1, 35)
+    assert (plan[1].name, plan[35].name) == ("ctn_g0", "ctp_g1")
+    assert detff.trunks(plan)["CLK"] == pytest.approx((4 * 310 + 30 * 255) / 1000) == pytest.approx(8.89)
+
+
+def test_clk_trunk_by_hand_of_the_minimum_plan():
     """From the CTN gate's CLK column (3) to the CTP gate's first (33): 30 pitches.
 
     Four of them are gate to gate at 310 nm (lower input stage g0 to g1, both output stages,
     upper input stage g2 to g3), the other 26 are 255 nm: 1240 + 6630 = 7870 nm.
     """
-    plan = detff.columns()
+    plan = detff.columns(Sizing("minimum"))
     on_clk = [index for index, column in enumerate(plan) if "CLK" in detff._nets(column)]
     assert (on_clk[0], on_clk[-1]) == (3, 33)
     assert (plan[3].name, plan[33].name) == ("ctn_g1", "ctp_g0")
@@ -191,7 +220,8 @@ def test_wiring_gives_the_decks_parameters(capsys):
         assert len(lines) == 2
         assert printed[-2:] == lines
     capacitors = detff.wiring(detff.columns())
-    assert capacitors["c_clk"] == pytest.approx(7.87 * 0.1125)
+    assert capacitors["c_clk"] == pytest.approx(8.89 * 0.1125)
+    assert detff.wiring(detff.columns(Sizing("minimum")))["c_clk"] == pytest.approx(7.87 * 0.1125)
     assert list(capacitors) == [f"c_{net.lower()}" for net in detff.WIRED]
 
 
