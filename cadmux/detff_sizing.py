@@ -334,11 +334,17 @@ CANDIDATES = {sizing.name: sizing for sizing in (
     Sizing("leanest_q55_no_mn9_mp18", turned=("ctn", "ctp", "out"), q_wn=0.55, dropped=("MN9", "MP18"),
            widths={"uin": (0.30, 0.30), "lin": (0.30, 0.30), "scp": (0.42, 0.42), "scn": (0.42, 0.42),
                    "out": (0.77, 0.74), "ctn": (0.77, 0.60), "ctp": (0.77, 0.74)}),
+    Sizing("leanest_sc30_q55_trig2", turned=("ctn", "ctp", "out"), q_wn=0.55, fingers={"ctn": 2, "ctp": 2},
+           widths={"uin": (0.30, 0.30), "lin": (0.30, 0.30), "scp": (0.30, 0.42), "scn": (0.30, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.42, 0.42), "ctp": (0.42, 0.60)}),
+    Sizing("leanest_sc30_q55_trig2w", turned=("ctn", "ctp", "out"), q_wn=0.55, fingers={"ctn": 2, "ctp": 2},
+           widths={"uin": (0.30, 0.30), "lin": (0.30, 0.30), "scp": (0.30, 0.42), "scn": (0.30, 0.42),
+                   "out": (0.77, 0.74), "ctn": (0.55, 0.42), "ctp": (0.55, 0.60)}),
 )}
 
 
 # The sizing that cells/DETFF_X1.cdl holds
-CHOSEN = "leaner_in"
+CHOSEN = "leanest_sc30_q55"
 
 
 def describe(sizing):

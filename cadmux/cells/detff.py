@@ -21,8 +21,8 @@ from cadmux.cells.draw import Canvas, LayoutError, dims, nm, um
 from cadmux.cells.placer import RAILS, Contact, Gate, Row
 from cadmux.detff_sizing import PORTS, STAGES, TURNS, Sizing, StudyError
 
-# Device widths of the committed schematic, in um
-WN, WP = 0.42, 0.60
+# Widest fingers of the committed schematic, in um; the site count does not depend on them
+WN, WP = 0.77, 0.74
 
 # Nets whose Metal2 trunks the benches load
 WIRED = ("CLK", "D", "CTN", "CTP", "QB", "DCN", "DCP", "SCP", "SCN")
