@@ -247,6 +247,87 @@ own short ngspice and ``signoff`` runs, and none of those runs was repeated for 
        characteriser exists.
      - Open
 
+Third round
+-----------
+
+The plan was read once more before DETFF_X1 was sized and drawn, after it gained the sizing
+against sg13g2_dfrbp_1, the energy bound, in-cell Metal2, the two-ff Liberty and the
+switch-level bench. The rows below are the findings that the sizing covers. R17, R19, R20,
+R21 and R25 belong to parts not built yet and join this table with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 24 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R18
+     - A schematic sized to 0.88 of the extracted sg13g2_dfrbp_1 lands near 0.94 once drawn,
+       because extraction slowed four inverters by 6.4% before the in-cell Metal2 on CTN, CTP
+       and QB is counted. The 0.9 row would then fail after layout and force a redraw.
+     - Medium
+     - The schematic is sized to at most 0.84, with its long nets loaded by the wiring
+       estimate of its column plan (R24), and the ratio of extracted to schematic
+       clock-to-Q is recorded once the cell is drawn.
+     - The ``tcq_ratio`` row of ``signoff/cadmux.toml``, on the schematic now and on the
+       extracted cell later. The sized schematic gives TCQ_TT at tt and TCQ_SS at ss with the
+       wiring estimate (``doc/detff_topology.rst``, Sizing), over both 0.84 and 0.9, so the
+       row is pending with three recorded attempts as ``out_of_reach``.
+     - Open
+   * - R22
+     - The pending row ``cadmux:spec:detff_*`` also matched ``detff_crowbar/schematic``. A
+       sized schematic with 7.2 fC of crowbar (limit 5) would have ended in SIGNOFF OPEN, and
+       CI would have stayed green.
+     - High
+     - ``signoff/pending`` names each spec item that waits for the layout (``ROW``), and no
+       row names a ``ROW/schematic`` item except ``tcq_ratio/schematic``, which is out of
+       reach with its figures.
+     - ``signoff run signoff/cadmux.toml`` judges every ``ROW/schematic`` item of the sized
+       schematic in CI, so a row that the schematic misses fails the run.
+     - Fixed
+   * - R23
+     - At minimum sizes the schematic took about 0.56 of dfrbp_1's energy per bit with
+       clock-to-Q at 1.27 times, a trial that reached 0.8 in clock-to-Q took about 1.0 in
+       energy, and even ideal triggers reach only about 0.8. Bounds of 0.9 and 0.6 together
+       left a row pending for good.
+     - High
+     - Energy binds. The ``energy_ratio`` row has a limit of 0.7 (the library aims for 0.6),
+       and a sizing is taken only at 0.65 or less with the wiring estimate. ``tcq_ratio``
+       at most 0.9 is reached within that or stays pending with three recorded attempts.
+     - The candidate table of ``doc/detff_topology.rst`` (Sizing), from
+       ``python -m cadmux.detff_sizing``: CANDIDATES candidates, and the chosen one at
+       ENERGY of dfrbp_1's energy per bit. Its ``energy_ratio/schematic`` item passes in
+       ``signoff run``.
+     - Fixed
+   * - R24
+     - A 0.2 um Metal2 CLK trunk across 24 to 29 sites adds about 0.9 fF to a CLK pin near
+       8 fF (+11%) before vias and coupling, and CTN and CTP get trunks too, so a schematic
+       at 0.55 of dfrbp_1's energy leaves no room for 0.6 after extraction.
+     - Medium
+     - The three DETFF_X1 decks load CLK, D, CTN, CTP, QB, DCN, DCP, SCP and SCN with
+       capacitors from the column plan's trunks at 0.1125 fF/um (Metal2 over Metal1, by
+       the kit's Magic extraction rules). The extracted cell replaces the estimate.
+     - ``tests/test_detff_plan.py`` holds each deck's capacitors to
+       ``python -m cadmux.cells.detff``. The rows on the extracted cell follow the layout.
+     - Fixed
+   * - R26
+     - Reused over supply at 100 Mbit/s, the energy bench would still print an energy per
+       bit near 0.5 V, where clock-to-Q passes the 10 ns bit time and bits are lost, so the
+       failing cell would look cheaper.
+     - Medium
+     - The energy bench compares each cell's Q with D delayed by 8 ns, in a 100 ps window
+       per bit, and counts the wrong bits. The rows ``energy_wrong_detff`` and
+       ``energy_wrong_dfrbp`` bind both counts at 0. The clock-to-Q bench counts its wrong
+       edges the same way (``tcq_wrong_detff``, ``tcq_wrong_dfrbp``).
+     - ``tests/test_detff_energy.py``: a bit dropped by either cell counts exactly 1, also at
+       the first and last judged bit. The four rows pass on the sized schematic in
+       ``signoff run``.
+     - Fixed
+
 Later reading of the plan
 -------------------------
 
