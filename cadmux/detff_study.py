@@ -16,6 +16,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,32 +166,60 @@ def pulse(corner, folder):
 
 # Ideal handover
 
-def stage_devices(lines):
-    """Output-stage devices of the schematic: data devices on QB, and the devices stacked on them.
+RAILS = ("VDD", "VSS")
 
-    Returns {"upper": [...], "lower": [...]} of (index, role), role "data" or "enable", where the
-    upper stage's data gate is SCP and the lower stage's is SCN.
+
+@dataclass(frozen=True)
+class Stack:
+    """One output stack of two devices between QB and a rail, as line indices of the schematic."""
+    data: int
+    enable: int
+    rail: str
+    at_rail: int
+
+
+def stage_devices(lines):
+    """Output stacks of the schematic, {"upper": [Stack, Stack], "lower": [...]}.
+
+    An output stack is two devices in series between QB and a rail, joined by a middle net that
+    no other device's drain or source touches. Its data device is gated by SCP in the upper stage
+    and by SCN in the lower, and either device may sit at the rail. Each stage must have one
+    stack to each rail.
     """
-    devices = []
+    devices = {}
     for index, line in enumerate(lines):
         fields = line.split()
         if fields and fields[0].upper().startswith("XM"):
-            devices.append((index, fields))
+            if len(fields) < 5:
+                raise StudyError(f"{fields[0]} has {len(fields) - 1} terminals, not 4")
+            devices[index] = fields
+
     stages = {"upper": [], "lower": []}
     for stage, data_gate in (("upper", "SCP"), ("lower", "SCN")):
-        for index, fields in devices:
+        for index, fields in devices.items():
             drain, gate, source = fields[1:4]
-            if gate != data_gate or "QB" not in (drain, source):
+            ends = [net for net in (drain, source) if net == "QB" or net in RAILS]
+            if gate != data_gate or len(ends) != 1:
                 continue
-            middle = source if drain == "QB" else drain
-            stages[stage].append((index, "data"))
-            stacked = [other for other, other_fields in devices
+            middle = source if drain == ends[0] else drain
+            stacked = [other for other, other_fields in devices.items()
                        if other != index and middle in (other_fields[1], other_fields[3])]
             if len(stacked) != 1:
                 raise StudyError(f"{fields[0]}: {len(stacked)} devices share its stack net {middle}")
-            stages[stage].append((stacked[0], "enable"))
-        if len(stages[stage]) != 4:
-            raise StudyError(f"the {stage} output stage has {len(stages[stage]) // 2} data devices, not 2")
+            other_fields = devices[stacked[0]]
+            far = other_fields[3] if other_fields[1] == middle else other_fields[1]
+
+            # A device on a rail whose partner does not reach QB is a keeper, not an output stack
+            if ends[0] == "QB" and far in RAILS:
+                stages[stage].append(Stack(index, stacked[0], far, stacked[0]))
+            elif ends[0] in RAILS and far == "QB":
+                stages[stage].append(Stack(index, stacked[0], ends[0], index))
+
+        if len(stages[stage]) != 2:
+            raise StudyError(f"the {stage} output stage has {len(stages[stage])} stacks, not 2")
+        rails = sorted(stack.rail for stack in stages[stage])
+        if rails != sorted(RAILS):
+            raise StudyError(f"the {stage} output stage has stacks to {' and '.join(rails)}, not one to each rail")
     return stages
 
 
@@ -199,27 +228,27 @@ def ideal_handover(cell, vdd, enables=False):
 
     The upper stage's N stack (enabled by a trigger, not by CLK) is fed only while CLK is below
     VDD/2 and the lower stage's P stack only while it is above, so a stack that a late trigger
-    would leave on lets go exactly at the edge. The stacks gated by CLK itself, and every drain on
-    QB, are left as they are. With enables=True the triggers on those stacks are replaced by an
-    ideal inverse of CLK, so the stage that starts driving turns on at the edge too.
+    would leave on lets go exactly at the edge. The switch feeds the device at the stack's rail
+    end, whether that is the data device or the enable. The stacks gated by CLK itself, and every
+    drain on QB, are left as they are. With enables=True the triggers on those stacks are replaced
+    by an ideal inverse of CLK, so the stage that starts driving turns on at the edge too.
     """
     lines = cell.splitlines()
     switched = []
-    for stage, members in stage_devices(lines).items():
-        for index, role in members:
-            fields = lines[index].split()
-            if role != "enable" or fields[2] == "CLK":
+    for stage, stacks in stage_devices(lines).items():
+        for stack in stacks:
+            if lines[stack.enable].split()[2] == "CLK":
                 continue
-            rails = [net for net in fields[1:4:2] if net in ("VDD", "VSS")]
-            if len(rails) != 1:
-                raise StudyError(f"{fields[0]} of the {stage} output stage is not on a rail")
-            rail = f"{rails[0]}_{stage.upper()}"
-            fields[1:4:2] = [rail if net == rails[0] else net for net in fields[1:4:2]]
+            rail = f"{stack.rail}_{stage.upper()}"
+            fields = lines[stack.at_rail].split()
+            fields[1:4:2] = [rail if net == stack.rail else net for net in fields[1:4:2]]
+            lines[stack.at_rail] = " ".join(fields)
             if enables:
+                fields = lines[stack.enable].split()
                 fields[2] = "CLKB_IDEAL"
-            lines[index] = " ".join(fields)
+                lines[stack.enable] = " ".join(fields)
             control = "VSS CLK sw_clk_low" if stage == "upper" else "CLK VSS sw_clk_high"
-            switched.append(f"S{rail} {rail} {rails[0]} {control}")
+            switched.append(f"S{rail} {rail} {stack.rail} {control}")
     if len(switched) != 2:
         raise StudyError(f"{len(switched)} output stacks are enabled by a trigger, not 2")
     end = next(index for index, line in enumerate(lines) if line.strip().upper() == ".ENDS")

@@ -37,10 +37,9 @@ while the input stage of its latch writes that node, so no write has to overpowe
 Netlist
 -------
 
-Every device has the minimum length of 0.13 um. N devices are 0.42 um and P devices
-0.60 um wide, except the output inverter's P device, which is 0.74 um like INV_X1's, so that
-Q's edges balance into the routed load. Stacks are listed from the rail, "-" for series and
-"," for parallel, with each device's gate in parentheses.
+Every device has the minimum length of 0.13 um, and the widths are set stage by stage as
+described in the section "Sizing". Stacks are listed from the rail, "-" for series and ","
+for parallel, with each device's gate in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -52,12 +51,12 @@ Q's edges balance into the routed load. Stacks are listed from the rail, "-" for
      - Pull-down
    * - CTP trigger (NOR)
      - CTP
-     - MP0 (CLK) - MP1 (DCP)
+     - MP1 (DCP) - MP0 (CLK)
      - MN0 (CLK), MN1 (DCP)
    * - CTN trigger (NAND)
      - CTN
      - MP2 (CLK), MP3 (DCN)
-     - MN2 (CLK) - MN3 (DCN)
+     - MN3 (DCN) - MN2 (CLK)
    * - Upper input stage
      - DCP
      - MP4 (CTP) - MP5 (D)
@@ -72,8 +71,8 @@ Q's edges balance into the routed load. Stacks are listed from the rail, "-" for
      - MN8 (CTN) - MN7 (DCP)
    * - Upper output stage
      - QB
-     - MP10 (CLK) - MP11 (SCP)
-     - MN10 (CTP) - MN9 (SCP)
+     - MP11 (SCP) - MP10 (CLK)
+     - MN9 (SCP) - MN10 (CTP)
    * - Lower input stage
      - DCN
      - MP12 (CLK) - MP13 (D)
@@ -88,8 +87,8 @@ Q's edges balance into the routed load. Stacks are listed from the rail, "-" for
      - MN15 (DCN), MN16 (CTP)
    * - Lower output stage
      - QB
-     - MP17 (CTN) - MP18 (SCN)
-     - MN18 (CLK) - MN17 (SCN)
+     - MP18 (SCN) - MP17 (CTN)
+     - MN17 (SCN) - MN18 (CLK)
    * - Output inverter
      - Q
      - MP19 (QB)
@@ -104,9 +103,10 @@ Node drivers
 
 The table gives every internal node in each of the eight states of (CLK, D, stored bit),
 where the stored bit is Q, held by the lower latch while CLK = 1 and by the upper latch
-while CLK = 0. Each entry is the node's value and the devices that drive it. A node never
-has a path to both rails and never floats in these states. ``tests/test_detff_topology.py``
-holds the values to the reachable states of the switch-level check.
+while CLK = 0. Each entry is the node's value and the devices that drive it, each series
+stack named from the rail. A node never has a path to both rails and never floats in these
+states. ``tests/test_detff_topology.py`` holds the values to the reachable states of the
+switch-level check.
 
 .. list-table::
    :header-rows: 2
@@ -136,13 +136,13 @@ holds the values to the reachable states of the switch-level check.
      - 0 MN0
      - 0 MN0
      - 0 MN1
-     - 1 MP0-MP1
+     - 1 MP1-MP0
      - 0 MN1
-     - 1 MP0-MP1
+     - 1 MP1-MP0
    * - CTN
-     - 0 MN2-MN3
+     - 0 MN3-MN2
      - 1 MP3
-     - 0 MN2-MN3
+     - 0 MN3-MN2
      - 1 MP3
      - 1 MP2
      - 1 MP2
@@ -185,14 +185,14 @@ holds the values to the reachable states of the switch-level check.
      - 1 MP15-MP16
      - 0 MN16
    * - QB
-     - 1 MP17-MP18
-     - 0 MN18-MN17
-     - 1 MP17-MP18
-     - 0 MN18-MN17
-     - 1 MP10-MP11
-     - 0 MN10-MN9
-     - 1 MP10-MP11
-     - 0 MN10-MN9
+     - 1 MP18-MP17
+     - 0 MN17-MN18
+     - 1 MP18-MP17
+     - 0 MN17-MN18
+     - 1 MP11-MP10
+     - 0 MN9-MN10
+     - 1 MP11-MP10
+     - 0 MN9-MN10
    * - Q
      - 0 MN19
      - 1 MP19
@@ -222,12 +222,18 @@ Departures and choices
   stack and CTN on the lower P stack. The reverse choice also works at switch level,
   because an enable left on during the other phase only doubles a drive of the same value,
   but at the edges the stage that should let go is then switched off one gate later than the
-  other turns on. That variant (``benches/detff_crossed_enables.cdl``) fights for 295 ps
-  over a run at tt and draws 10.5 fC in its worst phase, over the crowbar row's 5 fC (run
+  other turns on. That variant (``benches/detff_crossed_enables.cdl``, built on the
+  minimum-size schematic of the topology study) fights for 270 ps over a run at tt and draws
+  11.2 fC in its worst phase, over the crowbar row's 5 fC (run
   ``python -m cadmux.detff_study crossed``, table below). With the chosen enables the
   outgoing stage always stops first, so QB has a short gap instead of a fight.
+* The series stacks are turned round from the paper's order. The trigger gates have CLK next
+  to CTP or CTN and DCP or DCN at the rail, and each output stack has its CLK, CTP or CTN
+  device next to QB and its SCP or SCN device at the rail. The data device's gate settles
+  before the edge, so the node between the two devices is charged or discharged ahead of the
+  edge instead of together with the output, and only the output moves when the clock or
+  trigger device turns on. The order costs no width.
 * Q is buffered from QB, as the plan asks. With the buffer the count is the paper's 40.
-* The output inverter's P device is 0.74 um rather than 0.60 um, as in INV_X1.
 
 Switch-level check
 ------------------
@@ -374,11 +380,13 @@ Clock-to-Q against an ideal handover
 ``python -m cadmux.detff_study handover`` runs the bench on the schematic and on two copies.
 In the first, the two output stacks that a trigger enables (the upper N stack on CTP and the
 lower P stack on CTN) reach their rail through ideal switches, which feed the upper stack
-only while CLK is below VDD/2 and the lower stack only while it is above. A stack that a late
-trigger would leave on then lets go exactly at the edge, while the stacks gated by CLK and
-every drain on QB are left as they are. In the second copy, the CTP and CTN on those stacks
-are also replaced by an ideal inverse of CLK, so the stage that starts driving turns on at
-the edge too. Each copy must store every bit, which catches switches of the wrong sense.
+only while CLK is below VDD/2 and the lower stack only while it is above. The switch feeds
+whichever device sits at the rail end of the stack, which in the cell is the data device
+(MN9 and MP18). A stack that a late trigger would leave on then lets go exactly at the edge,
+while the stacks gated by CLK and every drain on QB are left as they are. In the second
+copy, the CTP and CTN on those stacks are also replaced by an ideal inverse of CLK, so the
+stage that starts driving turns on at the edge too. Each copy must store every bit, which
+catches switches of the wrong sense. The table gives that command's figures at tt and ss.
 
 .. list-table::
    :header-rows: 1
@@ -392,43 +400,50 @@ the edge too. Each copy must store every bit, which catches switches of the wron
      - Waits for
    * - rise, Q rises
      - tt / ss
-     - 118.9 / 189.0
-     - 0.0% / 0.0%
-     - 0.0% / 0.0%
+     - 83.7 / 128.9
+     - -0.3% / -0.5%
+     - 0.0% / -0.6%
      - CLK
    * - fall, Q falls
      - tt / ss
-     - 147.2 / 230.6
-     - 0.0% / 0.0%
-     - +0.2% / +0.2%
+     - 131.7 / 208.3
+     - -0.1% / -0.1%
+     - +9.6% / +10.6%
      - CLK
    * - fall, Q rises
      - tt / ss
-     - 231.5 / 364.3
-     - -3.0% / -2.7%
-     - +104% / +104%
+     - 189.6 / 296.0
+     - -0.2% / 0.0%
+     - +123% / +123%
      - CTP (NOR)
    * - rise, Q falls
      - tt / ss
-     - 225.0 / 358.4
-     - -3.3% / -2.8%
-     - +58% / +62%
+     - 191.4 / 301.8
+     - +1.2% / +1.6%
+     - +39% / +39%
      - CTN (NAND)
 
 The percentages are the schematic's clock-to-Q over the copy's, less one. Against the ideal
-switches the schematic is within 3.3% on every edge, inside the 5% bound, and never slower.
-On the two edges that wait for a trigger the copy is the slower one, by up to 7.6 ps. We
-have not traced that difference. Against ideal enables those two edges take 58% to 104%
-longer, which is the cost of switching the output stages without an inverted clock. It
-comes from the NOR's series P pull-up and the NAND's series N pull-down, and wider devices
-there are the first lever if clock-to-Q must come down.
+switches the schematic is within 1.6% on every edge, inside the 5% bound. It is slower only
+on the edge that waits for CTN, by 2.2 ps at tt and 4.9 ps at ss. Against ideal enables the
+two edges that wait for a trigger take 39% to 123% longer, which is the cost of switching
+the output stages without an inverted clock. It comes from the NOR's series P pull-up and
+the NAND's series N pull-down.
+
+The copy with ideal enables is also 10% faster on the falling edge that waits for CLK. Its
+inverse of CLK turns MN10 on at that edge, where CTP stays 0 in the cell, and MN10 now sits
+on QB. A trace at tt shows the middle net u6 at 0.59 V in the copy when MN10 turns on,
+against -0.19 V in the cell, and QB 0.26 V ahead 20 ps after the edge. That row therefore
+does not measure the cell's enables. We take the charge on u6 as the cause but have not
+separated it from the gate coupling of MN10 and MP17 into QB.
 
 The comparison does not see a fight of the crossed-enable kind. On that variant
 (``python -m cadmux.detff_study handover --cell benches/detff_crossed_enables.cdl``) the
-schematic is again faster than its ideal-switch copy on the trigger edges, by 2.6% and 3.9%
-at tt and 2.8% and 3.5% at ss, because its early enables speed the edge up more than the
-fight slows it. The gate-net rows catch it instead. ``python -m cadmux.detff_study crossed``
-gives, at tt and ss:
+schematic is faster than its ideal-switch copy on the trigger edges, by 2.3% and 3.5% at tt
+and 2.5% and 3.1% at ss, because its early enables speed the edge up more than the fight
+slows it. The gate-net rows catch it instead. ``python -m cadmux.detff_study crossed``
+gives, at tt and ss, the figures below. The variant keeps the minimum sizes of the topology
+study, so its clock-to-Q differs from the cell's in sizing as well as in the enables.
 
 .. list-table::
    :header-rows: 1
@@ -441,19 +456,19 @@ gives, at tt and ss:
      - Crossed, ss
    * - Stages fighting, in all (ps)
      - 0
-     - 294.5
+     - 270
      - 0
-     - 497.5
+     - 535
    * - Crowbar charge, worst phase (fC)
-     - 3.23
-     - 10.53
-     - 2.48
-     - 8.39
+     - 2.82
+     - 11.24
+     - 1.99
+     - 9.36
    * - Clock-to-Q, rising and falling CLK (ps)
-     - 225 / 232
-     - 189 / 177
-     - 358 / 364
-     - 299 / 277
+     - 191 / 190
+     - 204 / 190
+     - 302 / 296
+     - 323 / 300
 
 Minimum clock pulse width
 -------------------------
@@ -474,18 +489,18 @@ phase 30% shorter is run again and must lose the bit.
      - Narrowest low phase
      - 30% shorter
    * - tt 1.2 V 25 C
-     - 80 ps
-     - 56 ps, lost
-     - 74 ps
-     - 52 ps, lost
+     - 79 ps
+     - 55 ps, lost
+     - 78 ps
+     - 55 ps, lost
    * - ss 1.08 V 125 C
-     - 130 ps
-     - 91 ps, lost
-     - 112 ps
-     - 78 ps, lost
+     - 125 ps
+     - 88 ps, lost
+     - 122 ps
+     - 85 ps, lost
 
-``tests/test_detff_study.py`` repeats the tt high phase at 78, 79, 80 and 81 ps, which store
-from 80 ps on. These widths go into Liberty as min_pulse_width with the characteriser.
+``tests/test_detff_study.py`` repeats the tt high phase at 77, 78, 79 and 80 ps, which store
+from 79 ps on. These widths go into Liberty as min_pulse_width with the characteriser.
 
 Width estimate
 --------------
