@@ -274,7 +274,7 @@ R21 and R25 belong to parts not built yet and join this table with them.
        estimate of its column plan (R24), and the ratio of extracted to schematic
        clock-to-Q is recorded once the cell is drawn.
      - The ``tcq_ratio`` row of ``signoff/cadmux.toml``, on the schematic now and on the
-       extracted cell later. The sized schematic gives TCQ_TT at tt and TCQ_SS at ss with the
+       extracted cell later. The sized schematic gives 1.063 at tt and 1.070 at ss with the
        wiring estimate (``doc/detff_topology.rst``, Sizing), over both 0.84 and 0.9, so the
        row is pending with three recorded attempts as ``out_of_reach``.
      - Open
@@ -299,8 +299,8 @@ R21 and R25 belong to parts not built yet and join this table with them.
        and a sizing is taken only at 0.65 or less with the wiring estimate. ``tcq_ratio``
        at most 0.9 is reached within that or stays pending with three recorded attempts.
      - The candidate table of ``doc/detff_topology.rst`` (Sizing), from
-       ``python -m cadmux.detff_sizing``: CANDIDATES candidates, and the chosen one at
-       ENERGY of dfrbp_1's energy per bit. Its ``energy_ratio/schematic`` item passes in
+       ``python -m cadmux.detff_sizing`` at 30adda2: 39 candidates, and the chosen one at
+       0.592 of dfrbp_1's energy per bit. Its ``energy_ratio/schematic`` item passes in
        ``signoff run``.
      - Fixed
    * - R24
@@ -351,8 +351,8 @@ exists yet. Each sets a rule that the part must follow when it is built.
      - The minimum high and low CLK pulse widths are measured at each corner, with D
        stable and opposite to the old bit of the latch that opens. Both go to Liberty as
        min_pulse_width, and the DET arc completeness check requires them.
-     - Measured on the schematic (``doc/detff_topology.rst``: 80 and 74 ps at tt, 130 and
-       112 ps at ss, each lost 30% shorter). Liberty is listed in ``signoff/pending``
+     - Measured on the sized schematic (``doc/detff_topology.rst``: 97 and 83 ps at tt, 156
+       and 132 ps at ss, each lost 30% shorter). Liberty is listed in ``signoff/pending``
    * - L2
      - Four checked edges after settling cannot make Q rise and fall at both clock edges.
        Changes of Q alternate in direction, so four changes at alternating edges put

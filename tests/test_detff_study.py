@@ -35,10 +35,10 @@ def test_bisect_refuses_a_range_without_both_ends(threshold, message):
 
 
 def test_narrowest_high_pulse_binds_in_a_fine_sweep(tmp_path):
-    """Second simulation of the search's figure at tt (79 ps), a run either side and 30 % shorter."""
+    """Second simulation of the search's figure at tt (97 ps), a run either side and 30 % shorter."""
     stores = study.pulse_runner("tt", True, tmp_path)
-    assert [stores(77), stores(78), stores(79), stores(80)] == [False, False, True, True]
-    assert not stores(round(study.SHORTER * 79))
+    assert [stores(95), stores(96), stores(97), stores(98)] == [False, False, True, True]
+    assert not stores(round(study.SHORTER * 97))
 
 
 def test_pulse_deck_fails_without_its_measure(tmp_path, monkeypatch):
