@@ -152,10 +152,12 @@ def test_storage_node_dip_follows_the_larger_node(tmp_path, cell, dip_mv):
 
 
 def test_cell_without_ctp_fails(tmp_path):
+    """The bench's wiring capacitor still gives x1.ctp a node, so ngspice runs on with a singular
+    matrix there and the measures on CTP fail instead of the run."""
     code, log = simulate(tmp_path, "no_ctp.sp")
 
     assert re.search(r"check node x1\.ctp", log)
-    with pytest.raises(ValueError, match="exited"):
+    with pytest.raises(ValueError, match="failed"):
         figures(code, log)
 
 

@@ -30,6 +30,18 @@ REL, WRONG_BITS = 0.01, 0.02
 
 SCALE = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
+# Wiring on DETFF_X1's CLK and D for the hand sums, set after the deck's own estimate, which
+# follows the column plan
+WIRING = ".param c_clk=0.885f c_d=0.701f"
+
+
+def bench(deck=None):
+    """The deck with the hand sums' wiring; a later .param wins in ngspice."""
+    body = (deck or DECK.read_text()).rstrip()
+    if not body.endswith(".end"):
+        raise ValueError("the energy deck does not close with .end")
+    return body.removesuffix(".end") + WIRING + "\n.end\n"
+
 
 def parameters(path):
     """Plain numbers given on the .param lines of a deck or case file, in SI units."""
@@ -49,7 +61,8 @@ def hand_fj_per_bit(clk_load, d_load, leak, clk_edges):
 
 def hand(case):
     """DETFF_X1's and sg13g2_dfrbp_1's energy per bit in fJ, the deck's wiring on DETFF_X1 counted."""
-    cells, wiring = parameters(CASES / case), parameters(DECK)
+    cells = parameters(CASES / case)
+    wiring = {name: float(value[:-1]) * 1e-15 for name, value in re.findall(r"(c_\w+)=(\S+)", WIRING)}
     det = hand_fj_per_bit(cells["det_clk_pin"] + wiring["c_clk"], cells["det_d_pin"] + wiring["c_d"],
                           cells["det_leak"], DET_CLK_EDGES)
     dff = hand_fj_per_bit(cells["dff_clk_pin"], cells["dff_d_pin"], cells["dff_leak"], DFF_CLK_EDGES)
@@ -65,7 +78,7 @@ def run(tmp_path_factory):
         key = (case, deck)
         if key not in runs:
             folder = tmp_path_factory.mktemp(case.removesuffix(".sp"))
-            runs[key] = decks.simulate(folder, deck or DECK.read_text(), CASES / case)
+            runs[key] = decks.simulate(folder, bench(deck), CASES / case)
         return runs[key]
 
     return simulate
