@@ -73,7 +73,7 @@ detff-study: venv
 # beside the extracted sg13g2_dfrbp_1 and INV_X1 (JOBS= runs in parallel)
 detff-sizing: kit-extract
 	$(MAKE) --no-print-directory extract CELLS=INV_X1
-	$(PY) -m cadmux.detff_sizing --rst
+	$(PY) -m cadmux.detff_sizing --rst $(if $(JOBS),--jobs $(JOBS))
 
 # Switch-level check of every cell schematic with transistors
 switch: venv

@@ -1,8 +1,8 @@
 """DETFF_X1 sizing study: candidate schematics through the comparison, energy and topology benches.
 
-A candidate is the hand-written schematic with its device widths set, whole stages repeated as
-fingers and series stacks turned round, so that every candidate keeps the topology that the
-switch-level check proved. Each bench run is one ngspice process in its own folder, with the
+A candidate is the topology study's schematic at its minimum sizes with its widths set by stage,
+whole stages repeated as fingers and series stacks turned round, so that every candidate keeps
+the topology that the switch-level check proved. Each bench run is one ngspice process in its own folder, with the
 extracted sg13g2_dfrbp_1 and INV_X1 that `signoff` would use and the wiring estimate of the
 candidate's own column plan, and a pool keeps the cores busy.
 """
@@ -206,8 +206,7 @@ def wiring(sizing):
 def cells_text(sizing):
     for path in (KIT_CELL, INVERTER):
         if not path.is_file():
-            raise StudyError(f"{path} is missing; run make extract and "
-                             f"signoff extract signoff/cadmux.toml sg13g2_dfrbp_1 --to build/kit")
+            raise StudyError(f"{path} is missing; make kit-extract and make extract CELLS=INV_X1 write it")
     return "\n".join([detff_study.spice_cell(candidate(sizing)), KIT_CELL.read_text(), INVERTER.read_text()])
 
 

@@ -253,7 +253,10 @@ Third round
 The plan was read once more before DETFF_X1 was sized and drawn, after it gained the sizing
 against sg13g2_dfrbp_1, the energy bound, in-cell Metal2, the two-ff Liberty and the
 switch-level bench. The rows below are the findings that the sizing covers. R17, R19, R20,
-R21 and R25 belong to parts not built yet and join this table with them.
+R21 and R25 belong to parts not built yet and join this table with them. The failing cases
+quote the figures of that reading's own short runs. On the benches built since, with the
+wiring estimate, the minimum sizes give a ``tcq_ratio`` of 1.365 and an ``energy_ratio`` of
+0.616 at tt (``doc/detff_topology.rst``, Sizing).
 
 .. list-table::
    :header-rows: 1
