@@ -50,6 +50,19 @@ def assert_arcs(log, detff, dfrbp, detff_shift=0, dfrbp_shift=0):
             assert float(found[name]) / 1e-12 == pytest.approx(expected, abs=CROSSING_PS), name
 
 
+def assert_figures(values, detff, dfrbp, det_slowest, dff_slowest, ratio):
+    """The printed arc figures in ps, each cell's slowest arc and their ratio; no wrong edge."""
+    assert values["det_wrong"] == 0
+    assert values["dff_wrong"] == 0
+    expected = {"det_rise_qrise_ps": detff["up_at_rise"], "det_rise_qfall_ps": detff["down_at_rise"],
+                "det_fall_qrise_ps": detff["up_at_fall"], "det_fall_qfall_ps": detff["down_at_fall"],
+                "dff_qrise_ps": dfrbp["up"], "dff_qfall_ps": dfrbp["down"],
+                "det_slowest_ps": det_slowest, "dff_slowest_ps": dff_slowest}
+    for name, ps in expected.items():
+        assert values[name] == pytest.approx(ps, abs=CROSSING_PS), name
+    assert values["tcq_ratio"] == pytest.approx(ratio, rel=RATIO_REL)
+
+
 def test_ideal_cells_give_their_hand_figures(tmp_path):
     """DETFF_X1's Q rises 110 ps and falls 130 ps after a rising CLK edge, and rises 150 ps and
     falls 170 ps after a falling one. sg13g2_dfrbp_1's Q rises 140 ps and falls 160 ps after a
@@ -70,18 +83,8 @@ def test_ideal_cells_give_their_hand_figures(tmp_path):
     code, log = simulate(tmp_path, "ideal.sp")
     values = figures(code, log)
 
-    assert values["det_wrong"] == 0
-    assert values["dff_wrong"] == 0
     assert_arcs(log, detff, dfrbp)
-    assert values["det_rise_qrise_ps"] == pytest.approx(110, abs=CROSSING_PS)
-    assert values["det_rise_qfall_ps"] == pytest.approx(130, abs=CROSSING_PS)
-    assert values["det_fall_qrise_ps"] == pytest.approx(150, abs=CROSSING_PS)
-    assert values["det_fall_qfall_ps"] == pytest.approx(170, abs=CROSSING_PS)
-    assert values["dff_qrise_ps"] == pytest.approx(140, abs=CROSSING_PS)
-    assert values["dff_qfall_ps"] == pytest.approx(160, abs=CROSSING_PS)
-    assert values["det_slowest_ps"] == pytest.approx(170, abs=CROSSING_PS)
-    assert values["dff_slowest_ps"] == pytest.approx(160, abs=CROSSING_PS)
-    assert values["tcq_ratio"] == pytest.approx(1.0625, rel=RATIO_REL)
+    assert_figures(values, detff, dfrbp, 170, 160, 1.0625)
 
 
 @pytest.mark.parametrize("cell, detff, dfrbp, slowest", [
@@ -99,18 +102,8 @@ def test_slowest_follows_the_slower_side(tmp_path, cell, detff, dfrbp, slowest):
     values = figures(code, log)
     det_slowest, dff_slowest, ratio = slowest
 
-    assert values["det_wrong"] == 0
-    assert values["dff_wrong"] == 0
     assert_arcs(log, detff, dfrbp)
-    assert values["det_rise_qrise_ps"] == pytest.approx(detff["up_at_rise"], abs=CROSSING_PS)
-    assert values["det_rise_qfall_ps"] == pytest.approx(detff["down_at_rise"], abs=CROSSING_PS)
-    assert values["det_fall_qrise_ps"] == pytest.approx(detff["up_at_fall"], abs=CROSSING_PS)
-    assert values["det_fall_qfall_ps"] == pytest.approx(detff["down_at_fall"], abs=CROSSING_PS)
-    assert values["dff_qrise_ps"] == pytest.approx(dfrbp["up"], abs=CROSSING_PS)
-    assert values["dff_qfall_ps"] == pytest.approx(dfrbp["down"], abs=CROSSING_PS)
-    assert values["det_slowest_ps"] == pytest.approx(det_slowest, abs=CROSSING_PS)
-    assert values["dff_slowest_ps"] == pytest.approx(dff_slowest, abs=CROSSING_PS)
-    assert values["tcq_ratio"] == pytest.approx(ratio, rel=RATIO_REL)
+    assert_figures(values, detff, dfrbp, det_slowest, dff_slowest, ratio)
 
 
 @pytest.mark.parametrize("cell, detff, dfrbp, shift", [
@@ -129,18 +122,9 @@ def test_arc_takes_its_slower_edge(tmp_path, cell, detff, dfrbp, shift):
     code, log = simulate(tmp_path, cell)
     values = figures(code, log)
 
-    assert values["det_wrong"] == 0
-    assert values["dff_wrong"] == 0
     assert_arcs(log, detff, dfrbp, shift, shift)
-    assert values["det_rise_qrise_ps"] == pytest.approx(130, abs=CROSSING_PS)
-    assert values["det_rise_qfall_ps"] == pytest.approx(170, abs=CROSSING_PS)
-    assert values["det_fall_qrise_ps"] == pytest.approx(140, abs=CROSSING_PS)
-    assert values["det_fall_qfall_ps"] == pytest.approx(150, abs=CROSSING_PS)
-    assert values["dff_qrise_ps"] == pytest.approx(150, abs=CROSSING_PS)
-    assert values["dff_qfall_ps"] == pytest.approx(130, abs=CROSSING_PS)
-    assert values["det_slowest_ps"] == pytest.approx(170, abs=CROSSING_PS)
-    assert values["dff_slowest_ps"] == pytest.approx(150, abs=CROSSING_PS)
-    assert values["tcq_ratio"] == pytest.approx(170 / 150, rel=RATIO_REL)
+    slower = {"up_at_rise": 130, "down_at_rise": 170, "up_at_fall": 140, "down_at_fall": 150}
+    assert_figures(values, slower, {"up": 150, "down": 130}, 170, 150, 170 / 150)
 
 
 @pytest.mark.parametrize("cell, det_slowest, ratio", [("ratio_under.sp", 133.5, 0.89), ("ratio_over.sp", 136.5, 0.91)])
